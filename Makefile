@@ -1,0 +1,28 @@
+# ============================================================================
+# Makefile   borquad build, simulation and checks
+# ============================================================================
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD      := build
+export TMPDIR := /tmp
+
+# leaf schematics
+LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists sim check test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_subckt 1' \
+	    --rcfile $(XSCHEMRC) -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@test -s $@
+
+clean:
+	rm -rf $(BUILD)
