@@ -26,3 +26,6 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf $(BUILD)
+
+# block fragments
+include $(sort $(wildcard mk/*.mk))
