@@ -1,0 +1,3 @@
+* ============================================================================
+* tune_netlist.sp   empty block netlist for the trim search tests
+* ============================================================================
