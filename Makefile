@@ -11,9 +11,23 @@ export TMPDIR := /tmp
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists sim check test clean
+.PHONY: all netlists sim check signoff clean
 
 all: netlists
+
+# main job: wake-up at the typical corner
+sim: all
+	signoff sim signoff/borquad.toml wake --corner tt
+
+# build, tests, sign-off, open items
+check: all test signoff
+
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "==== signoff/pending"; cat signoff/pending; exit $$status
 
 netlists: $(NETLISTS)
 

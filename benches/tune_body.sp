@@ -1,0 +1,10 @@
+* ============================================================================
+* tune_body.sp   oscillator body for the trim search
+* ============================================================================
+.include analog.spice
+.include preset.spice
+.param tune_step = 20p
+.param tune_stop = 0.8u
+.param tune_from = 0.4u
+
+iset mirror 0 40u

@@ -1,0 +1,123 @@
+=====================
+Design review record
+=====================
+
+The architecture was reviewed before design work against the
+specification alone, by calculation and without circuit simulation. A
+second reading of the plan added three cases (rows 11 to 13). Each row
+gives the failing case that was shown, its severity, the fix that the
+design carries, and the test or run that covers it. The last column says
+whether that run has been made on the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - 1
+     - A linear 6-bit tail law misses either the 30% span at 80 uA or the
+       2% step at 20 uA.
+     - critical
+     - Segmented multiplying DAC: two MSBs scale the reference by about
+       1.29 per segment, four LSBs add 1.8% of the segment base each.
+     - dac bench at 20 and 80 uA at every corner, 16 mismatch samples at
+       20 uA
+     - yes
+   * - 2
+     - Wake-up from rail-held capacitors starts on a saturated orbit and
+       the AGC integrator winds up, so amplitude settles after 2 us.
+     - critical
+     - v1 held at vref and v2 20 mV from it while run is low, core and AGC
+       released together, integrator clamped at a set damping level,
+       damping tail bounded at Ib/2.
+     - wake bench at 20 and 80 uA at every corner (t_amp_us, v1_dev_mv)
+     - yes
+   * - 3
+     - With m times imax added as DC to the damping tails the AGC zero
+       lies above crossover and the loop has about 10 degrees of margin.
+     - major
+     - Proportional path m (imax - Ib/5) with no DC in the tails, integrator
+       on a tenth of the error, degenerated PMOS transconductor.
+     - step bench at 20 and 40 uA at every corner
+     - yes
+   * - 4
+     - An Ib step of +25% starts the amplitude inside the 10% band, so a
+       loop ten times too slow still passes agc_settle.
+     - major
+     - The step rows double Ib.
+     - step bench; planted fault with a ten times larger integrator
+       capacitor
+     - step yes, fault no
+   * - 5
+     - Peak current read on the regulated copies cannot see a copy leg
+       that is 20% strong.
+     - major
+     - Main outputs o1 and o2 reach v1 and v2 through metal straps whose
+       currents the benches read; ratios use the measured ib pin current;
+       copy_ratio is printed apart.
+     - wake bench (ipk_ratio, copy_ratio)
+     - yes
+   * - 6
+     - Ib keeps flowing into the input diode in power-down, 80 uA at ff.
+     - major
+     - ib input switch opened in power-down; benches feed ib from a PMOS
+       mirror on the bench supply and count the pin current.
+     - pdn bench at ff, 1.98 V, 85 C with Ib applied
+     - yes
+   * - 7
+     - A short en-low pulse between clock edges skips the sequence and
+       ready claims a settled oscillator that is restarting.
+     - minor
+     - en low clears the whole sequencer asynchronously, synchroniser and
+       counters included; its release is synchronised.
+     - seq bench (pulses shorter than a clock period in every state)
+     - yes
+   * - 8
+     - DAC matching is never judged, so a 0.5 LSB DNL sigma passes.
+     - minor
+     - Rows dac_step_mc and dac_monotonic_mc over 16 fixed-seed samples.
+     - dac bench with mismatch; planted undersized unit cells
+     - bench yes, fault no
+   * - 9
+     - The plan's 150 core-minutes do not fit a 2-core runner.
+     - major
+     - Benches start from a preset settled state, the trim search runs in
+       one ngspice process, wake lasts 3.2 us.
+     - timed sign-off run (CI budget)
+     - yes
+   * - 10
+     - 0.222 Ib gives 18 to 26 mV on C1 and C2, not 25 to 50 mV, and the
+       budget left out the synchroniser.
+     - minor
+     - OTA3 and OTA4 sized at the real amplitude; synchroniser counted.
+     - wake bench prints the v1 excursion
+     - yes
+   * - 11
+     - Frequency and quadrature are judged on the schematic core, although
+       the specification binds them on the extracted core.
+     - major
+     - tune and quad will instantiate the core extracted in the same
+       build, with mismatch on its devices, and fail without it.
+     - not built: the core has no layout yet (signoff/pending)
+     - no
+   * - 12
+     - ready can rise before the output settles, or after 2 us, with every
+       row met.
+     - major
+     - Project rows ready_time (at most 2 us) and ready_after_settling
+       (ready no earlier than t_amp_us and t_freq_us), at 20 and 80 uA.
+     - wake bench
+     - yes
+   * - 13
+     - With clk running in power-down the clock tree switches and the
+       macro exceeds 2 uA, while the pdn bench stops clk.
+     - major
+     - A kit clock gate closed while en is low; pdn runs with clk at
+       10 MHz.
+     - pdn bench; sequencer idle check (0.23 uA at ff, 1.98 V, 85 C)
+     - yes

@@ -1,0 +1,62 @@
+==================
+Design failures
+==================
+
+Each failure met while designing borquad is kept here with its cause and
+its fix. Figures come from schematic runs at the corner named.
+
+1 Kit parameters hidden by deck parameters
+==========================================
+
+A sizing deck that named its own parameters ``wn`` and ``ln`` stopped with
+``Undefined parameter [swx_nrds]``. The kit's transistor subcircuits use
+those names internally, so the deck's values shadowed them. Fix: no deck or
+block defines ``wn`` or ``ln``.
+
+2 Output copy of the MAX detector read 11% low
+===============================================
+
+With the input devices at L = 1 um, the winner carried 8.88 uA with its
+drain at 1.29 V while the output copy, cascoded to 0.29 V, gave 7.95 uA
+(tt, static inputs). Channel-length modulation of the sky130 nfet is still
+about 10% per volt at that length. Fix, first cut: the output devices are
+sized for the loop's regulated reading at tt, 40 uA (see 5).
+
+3 Damping OTA without headroom
+==============================
+
+OTA3 and OTA4 first used a W = 0.42 um, L = 3 um pair for a low gm/Id.
+At 10 uA per side its Vgs was about 1.2 V, above vref, so the tail sat in
+triode, the damping OTAs carried no current and the AGC ran into its bound
+with 300 mV peak to peak on C1 (tt, 40 uA). Fix: a W = 1 um, L = 1 um pair,
+whose Vgs is near 0.65 V at 5 uA.
+
+4 Integrator clamped where the damping is off
+=============================================
+
+With the AGC integrator clamped where OTA3 and OTA4 just start to
+conduct, the loop grew from the hold offset with a time constant near
+30 ns and reached 130 mV peak to peak before the proportional path could
+act, which had a gain of one quarter on a one-to-four tail. Fix: a
+proportional gain of one half onto a one-to-one damping tail, and the
+clamp set where the damping tails carry Ib/10, the typical regulated
+level.
+
+5 MAX detector too slow at 66 MHz
+=================================
+
+In the oscillator at tt, 40 uA, the detector's average reading was 0.41
+of the ideal four-phase maximum. Its input nodes swing about 0.2 V
+between winning and losing on some 70 fF, and its regulator wants a gate
+voltage above vdd, so it is pinned there. The first cut sizes the output
+devices 2.2 times the input device, which sets the peak output current to
+1.00 times 0.222 Ib at 40 uA but gives 0.64 at 20 uA and 1.38 at 80 uA.
+Open: the detector is being made faster (see signoff/pending).
+
+6 No start-up at the fast corner
+================================
+
+At ff, 1.98 V, 85 C with the stand-in bias the oscillator never started
+from the hold offset. The regulator's pull-ups feed the detector's input
+devices even with no signal, so the detector reports an amplitude at zero
+amplitude and the AGC keeps the damping on. Open with 5.

@@ -1,0 +1,47 @@
+* ============================================================================
+* core.spice   integrators, damping OTAs and hold switches
+* ============================================================================
+.subckt core o1 o2 v1 v2 vref vtail vdamp vcn vcp cp1 cn1 cp2 cn2 run vdd vss
+
+* ----------------------------------------------------------------------------
+* Integrators
+* ----------------------------------------------------------------------------
+xota1 v2   vref o1 cp1 cn1 vtail vcn vcp vdd vss ota_main
+xota2 vref v1   o2 cp2 cn2 vtail vcn vcp vdd vss ota_main
+
+* ----------------------------------------------------------------------------
+* Damping
+* ----------------------------------------------------------------------------
+xota3 vref v1 v1 vdamp vcn vcp vdd vss ota_damp
+xota4 vref v2 v2 vdamp vcn vcp vdd vss ota_damp
+
+* ----------------------------------------------------------------------------
+* Capacitors, 4 units of 188 fF each
+* ----------------------------------------------------------------------------
+xc1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
+xc1b v1 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
+xc1c v1 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
+xc1d v1 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
+xc2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
+xc2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
+xc2c v2 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
+xc2d v2 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
+
+* ----------------------------------------------------------------------------
+* Hold network
+* ----------------------------------------------------------------------------
+* run inverter
+xi1 runb run vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xi2 runb run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* hold level 20 mV below vref at 40 uA; the sink runs only while held
+xh1 hs    vtail vss  vss sky130_fd_pr__nfet_01v8 w=1.7  l=1    nf=1 ad=0.49  as=0.49  pd=3.98 ps=3.98
+xh2 vhold runb  hs   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhr vref  vhold vss sky130_fd_pr__res_high_po w=0.35 l=12 mult=1 m=1
+
+* v1 to vref and v2 to the hold level while run is low
+xs1 v1 runb vref  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2 v1 run  vref  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3 v2 runb vhold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4 v2 run  vhold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
