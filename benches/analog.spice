@@ -1,5 +1,5 @@
 * ============================================================================
-* analog.spice   borquad_analog running from a preset settled state
+* analog.spice   borquad_analog started from its hold state
 * ============================================================================
 .include ../spice/core.spice
 .include ../spice/borquad_analog.spice
@@ -14,9 +14,12 @@ vmacro  vdd vmacro 0
 xsource  mirror ibpin vdd ib_mirror
 vibmeter ibpin ib 0
 
-* bias_en and run high through kit buffers, trim code from static sources
+* bias_en high and run released at 50 ns through kit buffers, so the core
+* starts from its hold offset and the AGC from its clamp level
 vhigh   high_source 0 {vdd}
+vrun    run_source  0 pwl(0 0 50n 0 50.5n {vdd})
 xenable high_source 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
+xrun    run_source  0 0 vdd vdd run    sky130_fd_sc_hd__buf_2
 vcode0  code0 0 {vdd}
 vcode1  code1 0 {vdd}
 vcode2  code2 0 0
@@ -31,6 +34,6 @@ xtrim4  code4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
 xtrim5  code5 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2
 
 * macro, outputs loaded by 100 fF
-xdut ib enable enable trim0 trim1 trim2 trim3 trim4 trim5 out_i out_q vmacro 0 borquad_analog
+xdut ib enable run trim0 trim1 trim2 trim3 trim4 trim5 out_i out_q vmacro 0 borquad_analog
 cload_i out_i 0 100f
 cload_q out_q 0 100f

@@ -3,8 +3,7 @@ borquad quadrature at 50 and 100 MHz
 * quad.sp   quadrature error of out_i and out_q, one mismatch sample
 * ============================================================================
 .include analog.spice
-.include preset.spice
-.param ib=40u ib50=27u ib100=70u
+.param ib=40u ib50=28.5u ib100=68u
 
 iset mirror 0 {ib50}
 .csparam quad_ib100 = {ib100}
@@ -13,12 +12,12 @@ iset mirror 0 {ib50}
 set wr_singlescale
 set wr_vecnames
 save v(out_i) v(out_q)
-tran 20p 1.2u 0 20p
+tran 20p 1u 0 20p
 let outi = v(out_i)
 let outq = v(out_q)
 wrdata quad50.dat outi outq
 alter iset dc = $&quad_ib100
-tran 20p 1.2u 0 20p
+tran 20p 1u 0 20p
 let outi = v(out_i)
 let outq = v(out_q)
 wrdata quad100.dat outi outq

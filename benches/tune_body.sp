@@ -2,9 +2,8 @@
 * tune_body.sp   oscillator body for the trim search
 * ============================================================================
 .include analog.spice
-.include preset.spice
 .param tune_step = 20p
-.param tune_stop = 0.8u
-.param tune_from = 0.4u
+.param tune_stop = 0.6u
+.param tune_from = 0.3u
 
 iset mirror 0 40u

@@ -51,7 +51,11 @@ between winning and losing on some 70 fF, and its regulator wants a gate
 voltage above vdd, so it is pinned there. The first cut sizes the output
 devices 2.2 times the input device, which sets the peak output current to
 1.00 times 0.222 Ib at 40 uA but gives 0.64 at 20 uA and 1.38 at 80 uA.
-Open: the detector is being made faster (see signoff/pending).
+After the real bias block replaced the stand-in, the same sizing read 1.28
+at 40 uA, so the output devices went to 2.86 times the input device: 1.05
+at 40 uA, 0.73 at 20 uA and 0.98 at 80 uA (signoff sim, wake, tt,
+schematic). Open: the detector has to be made faster, so that its reading
+no longer moves with frequency (see signoff/pending).
 
 6 No start-up at the fast corner
 ================================
@@ -60,3 +64,35 @@ At ff, 1.98 V, 85 C with the stand-in bias the oscillator never started
 from the hold offset. The regulator's pull-ups feed the detector's input
 devices even with no signal, so the detector reports an amplitude at zero
 amplitude and the AGC keeps the damping on. Open with 5.
+
+7 Wake-up runs of 25 minutes
+============================
+
+The trim DAC was drawn from 605 unit devices and the bias block from 223,
+each unit a separate instance. The whole-circuit wake bench then had not
+finished after 25 minutes at tt, against about 7 minutes before. Fix:
+units that share all four nets are one multi-finger device of the same
+total width (53 devices in the DAC, 66 in the bias block). Note that the
+kit's multi-finger model carries 2 to 7% more current than the same
+fingers as separate devices, which the OTA tails showed, and that a
+merged group takes one mismatch draw of its whole area. The trim DAC's
+diode copy of the tail and the OTA tails are now the same multi-finger
+devices, so the 1:1 ratio holds.
+
+8 Step bench started from the 40 uA state
+=========================================
+
+The step bench first started from an .ic of C1, C2 and the AGC node taken
+at 40 uA. At 20 uA the damping was then far too strong, the amplitude fell
+to 1.3 uA peak to peak and had not recovered when Ib stepped, so the post
+script found no cycle before the step. Fix: the analog benches start
+from the macro's own hold state (run low for 50 ns), so the AGC starts
+from its clamp level as it does at wake-up.
+
+9 DAC span lost at the slow corner and 80 uA
+============================================
+
+At ss, 1.62 V, -20 C and 80 uA the gm of OTA1 rose only 12% from code
+35 to code 63 and one step was -0.31% (signoff sim, dac, schematic). The
+tail current reaches 1.53 Ib, 122 uA, and the tail cascode and input pair
+run out of headroom under vref. Open (signoff/pending).

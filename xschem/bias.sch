@@ -577,36 +577,36 @@ C {devices/lab_pin.sym} 2800 2250 0 0 {name=l840 lab=bias_en}
 C {devices/lab_pin.sym} 2840 2280 0 1 {name=l841 lab=vcp_fb}
 C {devices/lab_pin.sym} 2840 2250 0 1 {name=l842 lab=vdd}
 T {ceiling 0.30 V below vdd at 27 C} 2260 2650 0 0 0.25 0.25 {}
-T {cascode replicas and vref diode} -40 2710 0 0 0.4 0.4 {}
-L 4 -40 2750 1160 2750 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2850 0 0 {name=M208 W=8 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {cascode replicas and vref diode} -40 2860 0 0 0.4 0.4 {}
+L 4 -40 2900 1160 2900 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=M208 W=8 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2820 0 1 {name=l843 lab=vcn}
-C {devices/lab_pin.sym} -20 2850 0 0 {name=l844 lab=vcn}
-C {devices/lab_pin.sym} 20 2880 0 1 {name=l845 lab=vcn_floor}
-C {devices/lab_pin.sym} 20 2850 0 1 {name=l846 lab=vss}
-T {vcn: 2 cascode units on the floor} -40 2930 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2850 0 0 {name=M210 W=8 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 2970 0 1 {name=l843 lab=vcn}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l844 lab=vcn}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=l845 lab=vcn_floor}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=l846 lab=vss}
+T {vcn: 2 cascode units on the floor} -40 3080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 3000 0 0 {name=M210 W=8 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 2820 0 1 {name=l851 lab=vcp_ceiling}
-C {devices/lab_pin.sym} 480 2850 0 0 {name=l852 lab=vcp}
-C {devices/lab_pin.sym} 520 2880 0 1 {name=l853 lab=vcp}
-C {devices/lab_pin.sym} 520 2850 0 1 {name=l854 lab=vdd}
-T {vcp: 2 cascode units under the ceiling} 460 2930 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2850 0 0 {name=M212 W=120 L=0.5 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 520 2970 0 1 {name=l851 lab=vcp_ceiling}
+C {devices/lab_pin.sym} 480 3000 0 0 {name=l852 lab=vcp}
+C {devices/lab_pin.sym} 520 3030 0 1 {name=l853 lab=vcp}
+C {devices/lab_pin.sym} 520 3000 0 1 {name=l854 lab=vdd}
+T {vcp: 2 cascode units under the ceiling} 460 3080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3000 0 0 {name=M212 W=120 L=0.5 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 2820 0 1 {name=l859 lab=vref}
-C {devices/lab_pin.sym} 980 2850 0 0 {name=l860 lab=vref}
-C {devices/lab_pin.sym} 1020 2880 0 1 {name=l861 lab=vref_floor}
-C {devices/lab_pin.sym} 1020 2850 0 1 {name=l862 lab=vss}
-T {vref diode 12 x W=10 L=0.5, weak inversion for gm} 960 2930 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3020 2850 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 2820 0 1 {name=l907 lab=vref}
-C {devices/lab_pin.sym} 3020 2880 0 1 {name=l908 lab=vss}
-T {1.25 pF decoupling} 2960 2930 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1020 2970 0 1 {name=l859 lab=vref}
+C {devices/lab_pin.sym} 980 3000 0 0 {name=l860 lab=vref}
+C {devices/lab_pin.sym} 1020 3030 0 1 {name=l861 lab=vref_floor}
+C {devices/lab_pin.sym} 1020 3000 0 1 {name=l862 lab=vss}
+T {vref diode 12 x W=10 L=0.5, weak inversion for gm} 960 3080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3020 3000 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 2970 0 1 {name=l907 lab=vref}
+C {devices/lab_pin.sym} 3020 3030 0 1 {name=l908 lab=vss}
+T {1.25 pF decoupling} 2960 3080 0 0 0.25 0.25 {}

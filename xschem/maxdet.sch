@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 1480 1000 0 0 {name=l94 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1520 1030 0 1 {name=l95 sig_type=std_logic lab=vkr}
 C {devices/lab_pin.sym} 1520 1000 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {regulator diode on the replica node} 1560 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=XMO W=7.04 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=XMO W=9.15 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -252,7 +252,7 @@ C {devices/lab_pin.sym} 480 1200 0 0 {name=l102 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 520 1230 0 1 {name=l103 sig_type=std_logic lab=oc}
 C {devices/lab_pin.sym} 520 1200 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {output cascode} 560 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=XMOM W=35.2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=XMOM W=45.75 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

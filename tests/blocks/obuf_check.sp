@@ -84,6 +84,8 @@ foreach ibv 20u 80u
   echo "v1_dc_$ibv = $&v(v1)"
   echo "block_current_$ibv = $&iblock"
   set block_$ibv = "$&iblock"
+  let bwmin = 180e6 + (i(Vpin) gt 50u) * 220e6
+  set bwmin_text = "$&bwmin"
   if (v(out_i) lt 0.25) + (v(out_i) gt 0.5)
     echo "FAIL out_dc_$ibv"
   end
@@ -102,7 +104,8 @@ foreach ibv 20u 80u
   echo "gain_lf_$ibv = $&g0"
   echo "bandwidth_i_$ibv = $&bw_i"
   echo "bandwidth_q_$ibv = $&bw_q"
-  if (bw_i lt 200meg) + (bw_q lt 200meg)
+  * at least 3.5 times the oscillation frequency expected at this Ib
+  if (bw_i lt $bwmin_text) + (bw_q lt $bwmin_text)
     echo "FAIL bandwidth_$ibv"
   end
   destroy all
