@@ -86,9 +86,10 @@ whether that run has been made on the first cut.
    * - 9
      - The plan's 150 core-minutes do not fit a 2-core runner.
      - major
-     - Benches start from a preset settled state, the trim search runs in
-       one ngspice process, wake lasts 3.2 us.
-     - timed sign-off run (CI budget)
+     - Analog benches start from the macro's own hold state, the trim
+       search runs in one ngspice process, wake lasts 3.2 us.
+     - timed sign-off run (CI budget): 230 core-minutes, 34 minutes on
+       8 cores; a 2-core runner would not fit
      - yes
    * - 10
      - 0.222 Ib gives 18 to 26 mV on C1 and C2, not 25 to 50 mV, and the

@@ -57,13 +57,20 @@ at 40 uA, 0.73 at 20 uA and 0.98 at 80 uA (signoff sim, wake, tt,
 schematic). Open: the detector has to be made faster, so that its reading
 no longer moves with frequency (see signoff/pending).
 
-6 No start-up at the fast corner
-================================
+6 Oscillation stops at the fast corner and in mismatch samples
+===============================================================
 
-At ff, 1.98 V, 85 C with the stand-in bias the oscillator never started
-from the hold offset. The regulator's pull-ups feed the detector's input
-devices even with no signal, so the detector reports an amplitude at zero
-amplitude and the AGC keeps the damping on. Open with 5.
+At ff, 1.98 V, 85 C the oscillation dies after release at 20, 40 and 80 uA,
+and 9 of 16 mismatch samples at tt stop at 50 MHz (sign-off run, wake,
+step, tune and quad, schematic). The regulator's pull-ups (W = 4 um,
+L = 0.15 um, gates at vdd because the regulator wants a voltage above
+vdd) feed the detector's input devices even with no signal, so the
+detector reports an amplitude at zero amplitude and the AGC keeps the
+damping on. With pull-ups of W = 0.42 um, L = 1 um the oscillator ran at
+all three corners at 40 uA, with ready_ratio 1.50 at tt, 2.05 at ss_cold
+and 0.66 at ff_hot (signoff sim, wake, schematic). That change is not in
+this cut, because the detector's spread over corners stays the same and
+it needs the faster detector of section 5. Open.
 
 7 Wake-up runs of 25 minutes
 ============================

@@ -1,0 +1,117 @@
+==================
+borquad datasheet
+==================
+
+1 Description
+=============
+
+borquad is a quadrature sine oscillator hard macro for SKY130, tunable
+from 50 to 100 MHz by a bias current Ib of 20 to 80 uA and trimmed by a
+6-bit code. Two OTA-C integrators in a loop give two sines 90 degrees
+apart. A current-mode AGC holds the peak output current of the
+integrators at 0.222 Ib through a four-phase MAX detector, and a wake-up
+sequencer brings the macro from power-down to a settled output and
+asserts ready. This is a first cut: the figures in section 5 are met at
+the typical corner only, and the open rows are listed in the README.
+
+2 Pins
+======
+
+The macro has the following pins. Digital pins are 1.8 V CMOS levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - ib
+     - current input
+     - Frequency-setting current, 20 to 80 uA sunk into the macro; the
+       pin is cut off in power-down
+   * - clk
+     - input
+     - Sequencer clock, 10 MHz; may keep running in power-down
+   * - rst_n
+     - input
+     - Asynchronous reset, active low
+   * - en
+     - input
+     - High wakes the macro; low powers it down at once
+   * - trim0 to trim5
+     - input
+     - gm/C trim code, trim5 the MSB, static
+   * - out_i, out_q
+     - output
+     - Buffered quadrature sines, about 0.35 V DC, for loads up to 100 fF
+   * - ready
+     - output
+     - High once amplitude and frequency have settled
+
+3 Operation
+===========
+
+With en low the sequencer is cleared, its clock is gated off, every bias
+in the macro is off and the ib pin draws no current. A rising edge of en
+is synchronised to clk. The sequencer then raises the bias enable, waits
+3 clock cycles for the bias and vref to settle, and releases the core and
+the AGC together. Until then C1 is held at vref and C2 20 mV below it
+(at 40 uA), so the oscillation starts from a defined amplitude near the
+regulated one. ready rises 12 clock cycles after the release, 1.63 us
+after en at 10 MHz. A low pulse on en of any length restarts the
+sequence from the beginning.
+
+The frequency is gm/C of the integrators. It grows as about Ib to the
+power 0.8, from 38 MHz at 20 uA to 114 MHz at 80 uA at the untrimmed
+code 35 (wake bench, tt, schematic).
+
+4 Production trim
+=================
+
+The trim code is found once per part at Ib = 40 uA. Step the code by
+successive approximation from the MSB, keeping each bit whose frequency
+is at or below 70.7 MHz. Then measure the final code and the next one up,
+and keep the one nearer 70.7 MHz. The code is static and is applied on
+trim0 to trim5 before en rises. The segmented DAC changes gm/C by about
+0.8 to 1.6% per LSB at 20 uA and stays monotonic at tt (dac bench,
+16 mismatch samples, schematic). The tune bench runs this procedure: at
+tt it chooses code 38 and then gives 39.8 MHz at 20 uA and 118 MHz at
+80 uA (sign-off run, schematic).
+
+5 Characteristics
+=================
+
+The figures below come from the sign-off run of the first cut on the
+schematic netlists, at the typical corner (tt, 1.8 V, 27 C) unless the
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Conditions
+   * - Peak output current at ready, over 0.222 Ib
+     - 1.05
+     - 40 uA
+   * - Settled peak output current, over 0.222 Ib
+     - 0.73, 1.00, 0.98
+     - 20, 40, 80 uA
+   * - Quadrature error at out_i, out_q
+     - 0.35 deg
+     - 40 uA, no mismatch
+   * - Enable to amplitude settled within 10%
+     - 0.51, 0.53, 1.88 us
+     - 20, 40, 80 uA
+   * - Power at 100 MHz
+     - 2.09 mW
+     - Ib = 68 uA, Ib included
+   * - Power-down current
+     - 0.36 uA
+     - ff, 1.98 V, 85 C, clk running, Ib applied
+
+The peak current at the slow and fast corners and the quadrature error
+over mismatch do not yet meet the specification (see the README).

@@ -26,7 +26,35 @@ releases the core and the AGC together and asserts ready.
 
 ## Results
 
-RESULTS
+The first cut oscillates and is regulated at the typical corner, but its
+MAX detector reads differently at the other corners, so most rows are
+still open. The figures below come from the sign-off run of the first cut
+(`make check` on a clean clone, 8 cores), on the schematic netlists.
+Every open row is listed with its reason in signoff/pending.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_tt, peak current at ready over 0.222 Ib | 0.85 to 1.15 | 1.05 | tt | met |
+| function | 0.85 to 1.15 | 1.80; no oscillation at ff_hot | ss_cold | open |
+| ipk, settled peak current over 0.222 Ib | 0.85 to 1.15 | 0.73 at tt 20 uA, 1.83 at ss_cold 80 uA | | open |
+| freq_low, trimmed at 20 uA | at most 50 MHz | 40.1 MHz; no figure at ff_hot | ss_cold | open |
+| freq_high, trimmed at 80 uA | at least 100 MHz | 107 MHz; no figure at ff_hot | ss_cold | open |
+| freq_untrimmed (reported) | | -12.1% | ss_cold | |
+| quad_50, quad_100, 16 samples | at most 3 deg | 9 samples stop at 50 MHz; 16.5 deg | tt | open |
+| wake_amp | at most 2 us | 1.88 us | tt 80 uA | open |
+| wake_freq | at most 2 us | 2.09 us | ss_cold 80 uA | open |
+| agc_settle | at most 2 us | 1.01 us | tt 40 uA | open |
+| agc_overshoot | at most 30% | 47.6% | tt 40 uA | open |
+| dac_span_up | at least 30% | 12.2% | ss_cold 80 uA | open |
+| dac_span_down | at least 30% | 33.4% | ss_cold 80 uA | met |
+| dac_step | at most 2% | 1.61% | ff_hot 20 uA | met |
+| dac_monotonic | at least 0% | -0.31% | ss_cold 80 uA | open |
+| dac_step_mc, 16 samples | at most 2% | 1.75% | tt 20 uA | met |
+| dac_monotonic_mc, 16 samples | at least 0% | 0.15% | tt 20 uA | met |
+| power at 100 MHz | at most 3.5 mW | 2.09 mW | tt | met |
+| pdn, clock running, Ib applied | at most 2 uA | 0.36 uA | ff_hot | met |
+| seq_bench, seq_reset | 0 | 0, 0 | Icarus | met |
+| model_freq, seq_setup, seq_hold, seq_route | | not built | | open |
 
 ## Use
 
@@ -57,5 +85,5 @@ installs the Debian packages that the checks use and runs `make check`.
 | flow/ | synthesis and netlist scripts of the sequencer |
 | benches/ | ngspice decks, their Tcl post scripts, the trim search |
 | signoff/ | sign-off configuration, locked limits, open items |
-| doc/ | design review record, design failures, CI budget |
+| doc/ | datasheet, design review record, design failures, CI budget |
 | tests/ | tcltest tests, their cases and the planted faults |
