@@ -375,8 +375,10 @@ proc measure::period {times values from to what} {
 # Settling
 # ============================================================================
 # Items are {start end value}: the end of the last item outside
-# final*(1 +/- band), else the end of the first.
-proc measure::settling {items final band} {
+# final*(1 +/- band), else the end of the first. An item longer than
+# longest also counts as outside, because a cycle whose amplitude collapses
+# under the crossing hysteresis merges with its neighbour.
+proc measure::settling {items final band {longest Inf}} {
     if {[llength $items] == 0} {
         error "no cycles to judge settling"
     }
@@ -384,11 +386,52 @@ proc measure::settling {items final band} {
     set settled [lindex $items 0 1]
     foreach item $items {
         lassign $item start end value
-        if {abs($value - $final) > $limit} {
+        if {abs($value - $final) > $limit || $end - $start > $longest} {
             set settled $end
         }
     }
     return $settled
+}
+
+# ============================================================================
+# Flat final windows
+# ============================================================================
+# A final value counts only if the two halves of its window differ by less
+# than a fifth of the settling band.
+proc measure::require_flat {first second band what from to} {
+    set middle [expr {0.5 * ($first + $second)}]
+    if {$middle == 0} {
+        error "$what is zero in the window [span $from $to]"
+    }
+    set change [expr {abs($second - $first) / abs($middle)}]
+    set allowed [expr {$band / 5.0}]
+    if {$change >= $allowed} {
+        error [format "%s is not flat in the window %s: its halves differ by %.3g%%, less than %.3g%% allowed" \
+                   $what [span $from $to] [expr {100.0 * $change}] [expr {100.0 * $allowed}]]
+    }
+}
+
+# Mean peak of the whole cycles in from..to, once both halves agree.
+proc measure::flat_peak {cycles from to band what} {
+    set middle [expr {0.5 * ($from + $to)}]
+    set first  [mean_peak $cycles $from $middle $what]
+    set second [mean_peak $cycles $middle $to $what]
+    require_flat $first $second $band "the peak of $what" $from $to
+    return [mean_peak $cycles $from $to $what]
+}
+
+# Mean period in from..to, once both halves agree.
+proc measure::flat_period {times values from to band what} {
+    variable min_periods
+    set cycles [signal_cycles $times $values $from $to $what]
+    set middle [expr {0.5 * ($from + $to)}]
+    foreach {start stop} [list $from $middle $middle $to] {
+        set inside [cycles_within $cycles $start $stop]
+        require_cycles $inside $min_periods "$what in the window [span $start $stop]"
+        lappend halves [average [periods $inside]]
+    }
+    require_flat {*}$halves $band "the period of $what" $from $to
+    return [period $times $values $from $to $what]
 }
 
 proc measure::period_items {cycles} {
@@ -433,8 +476,9 @@ proc measure::quadrature_phase {times i_values q_values from to} {
     return [average $phases "i and q crossing pairs"]
 }
 
+# out_q leads out_i, so q lags i by 270 degrees; swapped outputs read 180.
 proc measure::quadrature_error {phase} {
-    return [expr {min(abs($phase - 90.0), abs($phase - 270.0))}]
+    return [expr {abs($phase - 270.0)}]
 }
 
 # ============================================================================

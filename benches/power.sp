@@ -6,9 +6,18 @@ borquad power at 100 MHz
 .param ib=68u
 
 iset mirror 0 {ib}
+.csparam power_vdd = {vdd}
 
-.tran 20p 1u 0 20p
-.meas tran imacro avg i(vmacro)   from=0.5u to=1u
-.meas tran ipin   avg i(vibmeter) from=0.5u to=1u
-.meas tran p_mw param='vdd*(imacro + ipin)*1e3'
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out_i) i(vmacro) i(vibmeter)
+tran 20p 1u 0 20p
+meas tran imacro avg i(vmacro)   from=0.5u to=1u
+meas tran ipin   avg i(vibmeter) from=0.5u to=1u
+let p_mw = power_vdd * (imacro + ipin) * 1e3
+echo "p_mw = $&p_mw"
+let outi = v(out_i)
+wrdata power.dat outi
+.endc
 .end

@@ -5,13 +5,13 @@ borquad AGC step response
 .include analog.spice
 .param ib=20u
 
-iset mirror 0 pwl(0 {ib} 1u {ib} 1.01u {2*ib})
+iset mirror 0 pwl(0 {ib} 1.2u {ib} 1.21u {2*ib})
 
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vibmeter) @r.xdut.rstrap1[i] @r.xdut.rstrap2[i]
-tran 20p 3.2u 0 20p
+tran 20p 3.6u 0 20p
 let io1 = @r.xdut.rstrap1[i]
 let io2 = @r.xdut.rstrap2[i]
 let iib = i(vibmeter)

@@ -5,17 +5,19 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval step {
-    variable final_span    0.5e-6
+    variable final_span    1.0e-6
+    variable before_span   0.6e-6
     variable initial_share 0.1
     variable band          0.1
-    variable min_before    3
+    variable longest_share 1.5
 }
 
 proc step::figures {dir} {
     variable final_span
+    variable before_span
     variable initial_share
     variable band
-    variable min_before
+    variable longest_share
 
     set data  [measure::load [file join $dir step.dat] {time io1 io2 iib}]
     set times [dict get $data time]
@@ -40,21 +42,25 @@ proc step::figures {dir} {
     if {$t_step >= $from} {
         error "record ends less than [expr {$final_span * 1e6}] us after the step"
     }
+    set before_from [expr {$t_step - $before_span}]
+    if {$before_from < $start} {
+        error "the step comes less than [expr {$before_span * 1e6}] us after the record starts"
+    }
 
     # worst of the two outputs
     set settle    -Inf
     set overshoot -Inf
     foreach name {io1 io2} {
         set cycles [measure::signal_cycles $times [dict get $data $name] $from $end $name]
-        set before [measure::cycles_ending_before $cycles $t_step]
-        measure::require_cycles $before $min_before "$name before the step"
-        set initial [measure::average [measure::peaks $before]]
-        set final   [measure::mean_peak $cycles $from $end $name]
+        set initial [measure::flat_peak $cycles $before_from $t_step $band "$name before the step"]
+        set final   [measure::flat_peak $cycles $from $end $band $name]
+        set longest [expr {$longest_share * [measure::average [measure::periods \
+                               [measure::cycles_within $cycles $from $end]]]}]
         if {$final <= $initial} {
             error "$name amplitude does not rise with the step: [format %.4g $initial] A before, [format %.4g $final] A after"
         }
         set after [measure::cycles_ending_after $cycles $t_step]
-        set settled [measure::settling $after $final $band]
+        set settled [measure::settling $after $final $band $longest]
         set largest [measure::maximum [measure::peaks $after]]
         set settle    [expr {max($settle, ($settled - $t_step) * 1e6)}]
         set overshoot [expr {max($overshoot, 100.0 * max(0.0, $largest - $final) / ($final - $initial))}]

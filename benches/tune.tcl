@@ -6,6 +6,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval tune {
     variable target_mhz   70.7
+    variable freq_band    0.01
+    variable trim_band    0.05
     variable untrimmed    35
     variable bits         6
     variable ib_search    40e-6
@@ -212,6 +214,7 @@ proc tune::finish {} {
 # One transient at a code and Ib; returns the out_i frequency in MHz.
 proc tune::frequency {ib code} {
     variable bits
+    variable freq_band
     variable settings
     variable run
     variable dir
@@ -241,7 +244,7 @@ proc tune::frequency {ib code} {
         if {$end < $tstop - 0.5 * $tstep} {
             error "run $run stopped at $end s before tune_stop $tstop s"
         }
-        set period [measure::period $times [dict get $data v(out_i)] $tfrom $end "out_i in run $run"]
+        set period [measure::flat_period $times [dict get $data v(out_i)] $tfrom $end $freq_band "out_i in run $run"]
     }
     set frequency [expr {1e-6 / $period}]
 
@@ -271,6 +274,7 @@ proc tune::readable {path what} {
 proc tune::main {arguments} {
     variable default_body
     variable target_mhz
+    variable trim_band
     variable untrimmed
     variable ib_search
     variable ib_low
@@ -311,6 +315,11 @@ proc tune::main {arguments} {
         } else {
             set f_untrimmed [frequency $ib_search $untrimmed]
         }
+        set f_trim [dict get $known $code]
+        if {abs($f_trim - $target_mhz) > $trim_band * $target_mhz} {
+            error [format "code %d gives %.4g MHz at %g A, more than %g%% from the target of %g MHz" \
+                       $code $f_trim $ib_search [expr {100 * $trim_band}] $target_mhz]
+        }
         set f_low  [frequency $ib_low $code]
         set f_high [frequency $ib_high $code]
     } on error {message options} {
@@ -320,6 +329,7 @@ proc tune::main {arguments} {
     finish
 
     return [list \
+        f_trim_mhz        $f_trim \
         f_low_mhz         $f_low \
         f_high_mhz        $f_high \
         code              $code \

@@ -5,12 +5,13 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval wake {
-    variable final_span   0.5e-6
-    variable unit_share   0.222
-    variable ready_cycles 5
-    variable amp_band     0.1
-    variable freq_band    0.01
-    variable columns      {time en ready io1 io2 icp1 icn1 icp2 icn2 v1 vref outi outq iib}
+    variable final_span    1.0e-6
+    variable unit_share    0.222
+    variable ready_cycles  5
+    variable amp_band      0.1
+    variable freq_band     0.01
+    variable longest_share 1.5
+    variable columns       {time en ready io1 io2 icp1 icn1 icp2 icn2 v1 vref outi outq iib}
 }
 
 proc wake::figures {dir} {
@@ -19,6 +20,7 @@ proc wake::figures {dir} {
     variable ready_cycles
     variable amp_band
     variable freq_band
+    variable longest_share
     variable columns
 
     set data  [measure::load [file join $dir wake.dat] $columns]
@@ -40,11 +42,21 @@ proc wake::figures {dir} {
     }
     set unit [expr {$unit_share * $ib}]
 
-    # current cycles
+    # current cycles; the main outputs must have settled
     foreach name {io1 io2 icp1 icn1 icp2 icn2} {
         set cycles($name) [measure::signal_cycles $times [dict get $data $name] $from $end $name]
-        set final($name)  [measure::mean_peak $cycles($name) $from $end $name]
     }
+    foreach name {io1 io2} {
+        set final($name) [measure::flat_peak $cycles($name) $from $end $amp_band $name]
+    }
+    foreach name {icp1 icn1 icp2 icn2} {
+        set final($name) [measure::mean_peak $cycles($name) $from $end $name]
+    }
+
+    # frequency, settled in the same window
+    set v1 [dict get $data v1]
+    set period [measure::flat_period $times $v1 $from $end $freq_band v1]
+    set longest [expr {$longest_share * $period}]
 
     # peak when ready rises
     set ready_peaks {}
@@ -64,15 +76,13 @@ proc wake::figures {dir} {
     set t_amp -Inf
     foreach name {io1 io2} {
         set after [measure::cycles_ending_after $cycles($name) $t_en]
-        set settled [measure::settling $after $final($name) $amp_band]
+        set settled [measure::settling $after $final($name) $amp_band $longest]
         set t_amp [expr {max($t_amp, $settled)}]
     }
     set t_amp_us [expr {($t_amp - $t_en) * 1e6}]
 
     # frequency settling
-    set v1 [dict get $data v1]
     set v1_cycles [measure::signal_cycles $times $v1 $from $end v1]
-    set period [measure::period $times $v1 $from $end v1]
     set items [measure::period_items [measure::cycles_ending_after $v1_cycles $t_en]]
     set t_freq_us [expr {([measure::settling $items $period $freq_band] - $t_en) * 1e6}]
 

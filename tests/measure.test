@@ -224,6 +224,54 @@ test settling-3 {a ramped envelope settles at the known time} -body {
     list [within $final 1.0 1e-3] [within [measure::settling $cycles $final 0.1] 0.9e-6 1e-9]
 } -result {ok ok}
 
+test settling-4 {a cycle longer than the longest allowed counts outside} -body {
+    set items {{0 1 1.0} {1 3.6 1.0} {3.6 4.6 1.0} {4.6 5.6 1.0}}
+    list [measure::settling $items 1.0 0.1 1.5] [measure::settling $items 1.0 0.1]
+} -result {3.6 1}
+
+# ============================================================================
+# Flat final windows
+# ============================================================================
+# A 50 MHz sine whose envelope is 1 + step * exp(-t / tau) over 0..3.2 us,
+# cycles about the final window 2.2..3.2 us.
+proc envelope_cycles {step tau} {
+    lassign [sampled 3.2e-6 0.1e-9 [format {
+        expr {(1.0 + %s * exp(-$t / %s)) * sin(2 * acos(-1) * 50e6 * $t)}
+    } $step $tau]] times values
+    return [measure::signal_cycles $times $values 2.2e-6 3.2e-6]
+}
+
+test flat-1 {a flat envelope passes with its mean peak} -body {
+    within [measure::flat_peak [envelope_cycles 0.0 1e-6] 2.2e-6 3.2e-6 0.1 io1] 1.0 1e-3
+} -result ok
+
+test flat-2 {a 1.33 us tail still 12% above its final value fails} -body {
+    # 0.9 * exp(-2.2 / 1.33) = 0.17 at the start of the window
+    error_of {measure::flat_peak [envelope_cycles 0.9 1.33e-6] 2.2e-6 3.2e-6 0.1 io1}
+} -match glob -result {the peak of io1 is not flat in the window *}
+
+test flat-3 {the same tail rising fails as well} -body {
+    error_of {measure::flat_peak [envelope_cycles -0.9 1.33e-6] 2.2e-6 3.2e-6 0.1 io1}
+} -match glob -result {the peak of io1 is not flat in the window *}
+
+test flat-4 {a 1 us tail passes a band of 10% but not one of 1%} -body {
+    # halves differ by about 0.34%: under 2%, over 0.2%
+    set cycles [envelope_cycles 0.1 1e-6]
+    list [within [measure::flat_peak $cycles 2.2e-6 3.2e-6 0.1 io1] 1.0069 1e-3] \
+         [string match {*not flat*} [error_of {measure::flat_peak $cycles 2.2e-6 3.2e-6 0.01 io1}]]
+} -result {ok 1}
+
+test flat-5 {a drifting period fails, a steady one passes} -body {
+    # the frequency rises by 10% over 3 us, 0.8% between the halves
+    lassign [sampled 3e-6 0.1e-9 {
+        expr {sin(2 * acos(-1) * 50e6 * ($t + 0.05 * $t * $t / 3e-6))}
+    }] times drifting
+    lassign [sampled 3e-6 0.1e-9 {expr {sin(2 * acos(-1) * 50e6 * $t)}}] times steady
+    list [string match {the period of v1 is not flat*} \
+              [error_of {measure::flat_period $times $drifting 2.5e-6 3e-6 0.01 v1}]] \
+         [within [measure::flat_period $times $steady 2.5e-6 3e-6 0.01 v1] 20e-9 1e-13]
+} -result {1 ok}
+
 # ============================================================================
 # Quadrature
 # ============================================================================
@@ -242,9 +290,9 @@ proc quadrature_of {lag {harmonic 0.0}} {
     return [measure::quadrature_phase $times $i_values $q_values 0.5e-6 1e-6]
 }
 
-test quadrature-1 {q lagging by 80 degrees} -body {
+test quadrature-1 {q lagging by 80 degrees is the wrong order} -body {
     set phase [quadrature_of 80]
-    list [within $phase 80 0.05] [within [measure::quadrature_error $phase] 10 0.05]
+    list [within $phase 80 0.05] [within [measure::quadrature_error $phase] 190 0.05]
 } -result {ok ok}
 
 test quadrature-2 {q leading by 80 degrees} -body {
@@ -252,9 +300,10 @@ test quadrature-2 {q leading by 80 degrees} -body {
     list [within $phase 280 0.05] [within [measure::quadrature_error $phase] 10 0.05]
 } -result {ok ok}
 
-test quadrature-3 {exact quadrature} -body {
-    within [measure::quadrature_error [quadrature_of 90]] 0 0.05
-} -result ok
+test quadrature-3 {exact quadrature, and i and q swapped} -body {
+    list [within [measure::quadrature_error [quadrature_of -90]] 0 0.05] \
+         [within [measure::quadrature_error [quadrature_of 90]] 180 0.05]
+} -result {ok ok}
 
 test quadrature-4 {rising and falling pairs cancel a threshold offset} -body {
     # each edge alone is about 5.7 degrees off

@@ -132,10 +132,12 @@ proc ramp {time start stop} {
 # en rises at 1.0 us and ready at 2.01 us. One output current reaches 1.0
 # unit (0.222 Ib) on a ramp of 1.0 us, the other 0.95 unit on a ramp of
 # 1.45 us. v1 starts 0.4 V off vref and its frequency falls to 50 MHz along
-# 0.1*(1 - x/1us)^2. q is 80 degrees from i.
+# 0.1*(1 - x/1us)^2. q leads i by 80 degrees, or lags it by 90 degrees (i
+# and q swapped). The "decaying" current falls from 1.9 units towards 1.0
+# with a time constant of 1.33 us and is 1.15 units at the end.
 set wake_columns {iib outq outi vref v1 icn2 icp2 icn1 icp1 io2 io1 ready en}
 
-proc wake_row {variant time} {
+proc wake_row {variant ready time} {
     global pi
     set unit [expr {0.222 * 40e-6}]
     set on   [expr {$time >= 1e-6}]
@@ -151,8 +153,13 @@ proc wake_row {variant time} {
     set v1 [expr {$on ? 0.9 + 0.25 * sin(2 * $pi * $cycles) : 1.3}]
 
     switch -- $variant {
-        io1_first {set io1 $fast; set io2 $slow; set lag 80}
-        io2_first {set io1 $slow; set io2 $fast; set lag -80}
+        io1_first {set io1 $fast; set io2 $slow; set lag -80}
+        io2_first {set io1 $slow; set io2 $fast; set lag 90}
+        decaying  {
+            set io1 [expr {$on * $unit * (1.0 + 0.9 * exp(-$x / 1.33))}]
+            set io2 $fast
+            set lag -90
+        }
     }
     set q_angle [expr {$angle - $lag * $pi / 180.0}]
     return [list \
@@ -167,14 +174,14 @@ proc wake_row {variant time} {
         [expr {5e-6 + $on * $unit * 1.02 * $carrier}] \
         [expr {$io2 * $carrier}] \
         [expr {2e-6 + $io1 * $carrier}] \
-        [expr {1.8 * [ramp $time 1.96e-6 2.06e-6]}] \
+        [expr {1.8 * [ramp $time [expr {$ready - 50e-9}] [expr {$ready + 50e-9}]]}] \
         [expr {1.8 * [ramp $time 0.95e-6 1.05e-6]}]]
 }
 
-proc wake_record {name variant {stop 3e-6}} {
+proc wake_record {name variant {stop 3.6e-6} {ready 2.01e-6}} {
     global wake_columns
     set dir [run_dir $name]
-    write_record [file join $dir wake.dat] $wake_columns $stop 0.2e-9 [list wake_row $variant]
+    write_record [file join $dir wake.dat] $wake_columns $stop 0.2e-9 [list wake_row $variant $ready]
     return $dir
 }
 
@@ -190,23 +197,28 @@ set wake_tail {
     t_amp_us        1.30    0.005
     t_freq_us       0.69    0.02
     freq_mhz        50.0    0.02
-    quad_deg        10.0    0.1
-    v1_dev_mv       250.0   0.5
-    ready_margin_us -0.29   0.005
 }
 
 test wake-1 {figures with io1 settling first} -body {
     figures_match [run_post wake_post.tcl [wake_record wake1 io1_first]] [concat $wake_common {
         ipk_ratio 1.00 0.003
         ipk_ratio 0.95 0.003
-    } $wake_tail]
+    } $wake_tail {
+        quad_deg        10.0    0.1
+        v1_dev_mv       250.0   0.5
+        ready_margin_us -0.29   0.005
+    }]
 } -result ok
 
-test wake-2 {figures with io2 settling first and q leading} -body {
+test wake-2 {figures with io2 settling first and i and q swapped} -body {
     figures_match [run_post wake_post.tcl [wake_record wake2 io2_first]] [concat $wake_common {
         ipk_ratio 0.95 0.003
         ipk_ratio 1.00 0.003
-    } $wake_tail]
+    } $wake_tail {
+        quad_deg        180.0   0.1
+        v1_dev_mv       250.0   0.5
+        ready_margin_us -0.29   0.005
+    }]
 } -result ok
 
 test wake-3 {missing wake.dat fails} -body {
@@ -223,7 +235,17 @@ test wake-5 {a non-number in a row fails} -body {
 
 test wake-6 {too few cycles after ready fails} -body {
     # a record ending 60 ns after ready holds two whole cycles after it
-    fails_with [run_post wake_post.tcl [wake_record wake6 io1_first 2.07e-6]] {*too few cycles of io1 after ready*}
+    fails_with [run_post wake_post.tcl [wake_record wake6 io1_first 3.6e-6 3.54e-6]] \
+        {*too few cycles of io1 after ready*}
+} -result fails
+
+test wake-8 {a peak current still decaying with 1.33 us fails} -body {
+    fails_with [run_post wake_post.tcl [wake_record wake8 decaying]] {*peak of io1 is not flat*}
+} -result fails
+
+test wake-9 {a record too short for the final window fails} -body {
+    fails_with [run_post wake_post.tcl [wake_record wake9 io1_first 1.9e-6 1.5e-6]] \
+        {*record ends less than 1.0 us after en rises*}
 } -result fails
 
 test wake-7 {SIGNOFF_DIR not set fails} -body {
@@ -237,23 +259,27 @@ test wake-7 {SIGNOFF_DIR not set fails} -body {
 # ============================================================================
 # quad_post
 # ============================================================================
-proc quad_row {frequency lag time} {
+proc quad_row {frequency lag decay time} {
     global pi
     set angle [expr {2 * $pi * $frequency * $time}]
+    set envelope [expr {1.0 + $decay * exp(-$time / 1.33e-6)}]
     return [list \
-        [expr {0.9 + 0.3 * sin($angle)}] \
-        [expr {0.6 + 0.25 * sin($angle - $lag * $pi / 180.0)}]]
+        [expr {0.9 + 0.3 * $envelope * sin($angle)}] \
+        [expr {0.6 + 0.25 * $envelope * sin($angle - $lag * $pi / 180.0)}]]
 }
 
-proc quad_records {name lag50 lag100 {stop 1.2e-6}} {
+# q lags i by lag in quad50.dat, whose datasheet order (q leading) is a
+# negative lag; quad100.dat names its columns the other way round, so there
+# a positive lag is the datasheet order.
+proc quad_records {name lag50 lag100 {stop 1.2e-6} {f50 50e6} {decay 0.0}} {
     set dir [run_dir $name]
-    write_record [file join $dir quad50.dat]  {outi outq} $stop 0.2e-9 [list quad_row 50e6 $lag50]
-    write_record [file join $dir quad100.dat] {outq outi} $stop 0.1e-9 [list quad_row 100e6 $lag100]
+    write_record [file join $dir quad50.dat]  {outi outq} $stop 0.2e-9 [list quad_row $f50 $lag50 $decay]
+    write_record [file join $dir quad100.dat] {outq outi} $stop 0.1e-9 [list quad_row 100e6 $lag100 $decay]
     return $dir
 }
 
 test quad-1 {errors and frequencies at 50 and 100 MHz} -body {
-    figures_match [run_post quad_post.tcl [quad_records quad1 80 -87]] {
+    figures_match [run_post quad_post.tcl [quad_records quad1 -80 93]] {
         err50_deg  10.0  0.05
         err100_deg 3.0   0.05
         f50_mhz    50.0  0.01
@@ -262,7 +288,7 @@ test quad-1 {errors and frequencies at 50 and 100 MHz} -body {
 } -result ok
 
 test quad-2 {leads and lags the other way round} -body {
-    figures_match [run_post quad_post.tcl [quad_records quad2 -88.5 96]] {
+    figures_match [run_post quad_post.tcl [quad_records quad2 -91.5 84]] {
         err50_deg  1.5   0.05
         err100_deg 6.0   0.05
         f50_mhz    50.0  0.01
@@ -271,17 +297,36 @@ test quad-2 {leads and lags the other way round} -body {
 } -result ok
 
 test quad-3 {a record shorter than 1 us fails} -body {
-    fails_with [run_post quad_post.tcl [quad_records quad3 80 80 0.8e-6]] {*record is 0.8 us*}
+    fails_with [run_post quad_post.tcl [quad_records quad3 -90 90 0.8e-6]] {*record is 0.8 us*}
 } -result fails
 
 test quad-4 {missing quad100.dat fails} -body {
-    set dir [quad_records quad4 80 80]
+    set dir [quad_records quad4 -90 90]
     file delete [file join $dir quad100.dat]
     fails_with [run_post quad_post.tcl $dir] {*quad100.dat*no such file*}
 } -result fails
 
+test quad-6 {i and q swapped read 180 degrees} -body {
+    figures_match [run_post quad_post.tcl [quad_records quad6 90 90]] {
+        err50_deg  180.0 0.05
+        err100_deg 0.0   0.05
+        f50_mhz    50.0  0.01
+        f100_mhz   100.0 0.01
+    }
+} -result ok
+
+test quad-7 {a 60 MHz record at the 50 MHz point fails} -body {
+    fails_with [run_post quad_post.tcl [quad_records quad7 -90 90 1.2e-6 60e6]] \
+        {*quad50.dat: 60 MHz, more than 5% from its target of 50 MHz*}
+} -result fails
+
+test quad-8 {an amplitude still decaying fails} -body {
+    fails_with [run_post quad_post.tcl [quad_records quad8 -90 90 1.2e-6 50e6 4.0]] \
+        {*peak of outi in quad50.dat is not flat*}
+} -result fails
+
 test quad-5 {missing column fails} -body {
-    set dir [quad_records quad5 80 80]
+    set dir [quad_records quad5 -90 90]
     file copy -force [file join $cases quad_no_outq.dat] [file join $dir quad50.dat]
     fails_with [run_post quad_post.tcl $dir] {*missing column outq*}
 } -result fails
@@ -293,8 +338,19 @@ test quad-5 {missing column fails} -body {
 # up to its peak in 0.2 us, holds it for 0.06 us, then falls to 10 uA at its
 # own slope: io "sharp" peaks at 14 uA (80%) and falls at 10 uA/us, back
 # inside 11 uA at 0.56 us; io "slow" peaks at 12.5 uA (50%) and falls at
-# 3 uA/us, inside at 0.76 us.
+# 3 uA/us, inside at 0.76 us. A "tail" current falls from 19 uA towards
+# 10 uA with a time constant of 1.33 us; a "drifting" one rises by 30%
+# during the 0.8 us before the step.
 proc envelope {shape x} {
+    set us [expr {$x * 1e6}]
+    switch -- $shape {
+        tail {
+            return [expr {$us <= 0 ? 5e-6 : 10e-6 * (1.0 + 0.9 * exp(-$us / 1.33))}]
+        }
+        drifting {
+            return [expr {$us <= 0 ? 5e-6 * (1.0 + 0.3 * ($us + 0.8) / 0.8) : 10e-6}]
+        }
+    }
     switch -- $shape {
         sharp {set peak 14e-6;   set slope 10e-6}
         slow  {set peak 12.5e-6; set slope 3e-6}
@@ -323,9 +379,9 @@ proc step_row {io1_shape io2_shape step start time} {
         [expr {1e-6 + $live * [envelope $io1_shape $x] * $carrier}]]
 }
 
-proc step_record {name io1_shape io2_shape {step 0.8e-6} {start 0}} {
+proc step_record {name io1_shape io2_shape {step 0.8e-6} {start 0} {stop 3.2e-6}} {
     set dir [run_dir $name]
-    write_record [file join $dir step.dat] {io2 iib io1} 2.5e-6 0.1e-9 \
+    write_record [file join $dir step.dat] {io2 iib io1} $stop 0.1e-9 \
         [list step_row $io1_shape $io2_shape $step $start]
     return $dir
 }
@@ -352,8 +408,17 @@ test step-3 {both slow} -body {
 } -result ok
 
 test step-4 {too few cycles before the step fails} -body {
-    fails_with [run_post step_post.tcl [step_record step4 slow sharp 0.3e-6 0.27e-6]] \
+    fails_with [run_post step_post.tcl [step_record step4 slow sharp 0.8e-6 0.6e-6]] \
         {*too few cycles of io1 before the step*}
+} -result fails
+
+test step-7 {a 1.33 us tail after the step fails} -body {
+    fails_with [run_post step_post.tcl [step_record step7 sharp tail]] {*peak of io2 is not flat*}
+} -result fails
+
+test step-8 {a state still drifting before the step fails} -body {
+    fails_with [run_post step_post.tcl [step_record step8 drifting sharp]] \
+        {*peak of io1 before the step is not flat*}
 } -result fails
 
 test step-5 {missing column fails} -body {
@@ -362,6 +427,38 @@ test step-5 {missing column fails} -body {
 
 test step-6 {missing step.dat fails} -body {
     fails_with [run_post step_post.tcl [run_dir step6]] {*step.dat*no such file*}
+} -result fails
+
+# ============================================================================
+# power_post
+# ============================================================================
+proc power_record {name frequency {decay 0.0}} {
+    set dir [run_dir $name]
+    write_record [file join $dir power.dat] {outi} 1e-6 0.1e-9 \
+        [list apply {{frequency decay time} {
+            list [expr {0.35 + 0.02 * (1.0 + $decay * exp(-$time / 1.33e-6)) \
+                        * sin(2 * acos(-1) * $frequency * $time)}]
+        }} $frequency $decay]
+    return $dir
+}
+
+test power-1 {frequency of a settled 100 MHz record} -body {
+    figures_match [run_post power_post.tcl [power_record power1 101e6]] {
+        freq_mhz 101.0 0.01
+    }
+} -result ok
+
+test power-2 {a 60 MHz record fails} -body {
+    fails_with [run_post power_post.tcl [power_record power2 60e6]] \
+        {*60 MHz, more than 5% from its target of 100 MHz*}
+} -result fails
+
+test power-3 {an amplitude still decaying fails} -body {
+    fails_with [run_post power_post.tcl [power_record power3 100e6 2.0]] {*peak of outi is not flat*}
+} -result fails
+
+test power-4 {missing power.dat fails} -body {
+    fails_with [run_post power_post.tcl [run_dir power4]] {*power.dat*no such file*}
 } -result fails
 
 # ============================================================================

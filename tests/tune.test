@@ -158,6 +158,7 @@ test standin-1 {code and frequencies of the stand-in} -body {
         lappend figures $name $value
     }
     set expected [list \
+        f_trim_mhz        [standin 33 40e-6] \
         f_low_mhz         [standin 33 20e-6] \
         f_high_mhz        [standin 33 80e-6] \
         code              33 \
@@ -202,6 +203,17 @@ test fail-3 {ngspice ending on a missing include fails} -body {
 test fail-4 {an output that does not oscillate fails} -body {
     fails_with [run_tune fail4 tune_netlist.sp --body [file join $cases tune_flat_body.sp]] \
         {*out_i in run 1 does not swing*}
+} -result fails
+
+test fail-7 {a code far from the target fails} -body {
+    # 30 MHz stand-in: code 63 gives 39 MHz at 40 uA
+    fails_with [run_tune fail7 tune_netlist.sp --body [file join $cases tune_slow_body.sp]] \
+        {*code 63 gives 39 MHz at 4e-05 A, more than 5% from the target of 70.7 MHz*}
+} -result fails
+
+test fail-8 {a frequency still drifting in the window fails} -body {
+    fails_with [run_tune fail8 tune_netlist.sp --body [file join $cases tune_drift_body.sp]] \
+        {*the period of out_i in run 1 is not flat*}
 } -result fails
 
 test fail-5 {a missing header variable fails} -body {
