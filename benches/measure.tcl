@@ -393,6 +393,29 @@ proc measure::settling {items final band {longest Inf}} {
     return $settled
 }
 
+# Time at which a level signal last enters final*(1 +/- band) after from,
+# interpolated between samples; from itself when it never leaves.
+proc measure::entry_time {times values from final band} {
+    set limit [expr {abs($band * $final)}]
+    set entered $from
+    set previous_time  {}
+    set previous_value {}
+    foreach time $times value $values {
+        if {$time >= $from && $previous_time ne "" && abs($previous_value - $final) > $limit
+                && abs($value - $final) <= $limit} {
+            set edge [expr {$value > $final ? $final + $limit : $final - $limit}]
+            set entered [expr {$previous_time + ($edge - $previous_value) \
+                               * ($time - $previous_time) / ($value - $previous_value)}]
+        }
+        if {$time >= $from && abs($value - $final) > $limit} {
+            set entered $time
+        }
+        set previous_time  $time
+        set previous_value $value
+    }
+    return $entered
+}
+
 # ============================================================================
 # Flat final windows
 # ============================================================================
@@ -406,7 +429,7 @@ proc measure::require_flat {first second band what from to} {
     set change [expr {abs($second - $first) / abs($middle)}]
     set allowed [expr {$band / 5.0}]
     if {$change >= $allowed} {
-        error [format "%s is not flat in the window %s: its halves differ by %.3g%%, less than %.3g%% allowed" \
+        error [format "%s is not flat in the window %s: its halves differ by %.3g%%, where less than %.3g%% is required" \
                    $what [span $from $to] [expr {100.0 * $change}] [expr {100.0 * $allowed}]]
     }
 }

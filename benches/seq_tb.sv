@@ -9,7 +9,7 @@
 module seq_tb;
 
     // defaults of seq, so that the same bench runs on the gate netlist
-    localparam int    RUN_CYCLES   = 3;
+    localparam int    RUN_CYCLES   = 4;
     localparam int    READY_CYCLES = 12;
     localparam int    BIAS_EDGE    = 2;
     localparam int    RUN_EDGE     = BIAS_EDGE + RUN_CYCLES;

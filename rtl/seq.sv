@@ -2,7 +2,7 @@
 // seq.sv   wake-up sequencer for bias, run and ready
 // ============================================================================
 module seq #(
-    parameter int RUN_CYCLES   = 3,
+    parameter int RUN_CYCLES   = 4,
     parameter int READY_CYCLES = 12
 ) (
     input  logic clk,

@@ -462,6 +462,77 @@ test power-4 {missing power.dat fails} -body {
 } -result fails
 
 # ============================================================================
+# startup_post
+# ============================================================================
+# en rises at 0.1 us. vref rises to 1.0 V with tau = 50 ns (within 1% at
+# 230 ns), vcn to 0.9 V with 20 ns, vcp falls from 1.8 V to 0.4 V with 30 ns
+# and vtail rises to 0.7 V with tau (default 40 ns, 184 ns to 1%). Charge
+# steps at 1.0, 1.15 and 1.3 us kick each net by 20 mV, then it rings as
+# 20 mV * ring^y * cos(pi * y) with y in 20 ns, whose deepest undershoot is
+# 32.2% of the kick for ring 0.3 and 60.8% for ring 0.6 (the first sample
+# falls up to 0.5 ns after the kick, which adds up to 1%).
+proc startup_row {tau ring time} {
+    set x [expr {max(0.0, $time - 0.1e-6)}]
+    set values [list \
+        [expr {1.8 * [ramp $time 0.099e-6 0.101e-6]}] \
+        [expr {1.8 * [ramp $time 1.0e-6 1.0005e-6]}] \
+        [expr {1.8 * [ramp $time 1.15e-6 1.1505e-6]}] \
+        [expr {1.8 * [ramp $time 1.3e-6 1.3005e-6]}]]
+    foreach {final start tau_net kick} [list 1.0 0.0 50e-9 1.0e-6 0.9 0.0 20e-9 1.15e-6 \
+                                            0.4 1.8 30e-9 1.3e-6 0.7 0.0 $tau {}] {
+        set value [expr {$final + ($start - $final) * exp(-$x / $tau_net)}]
+        if {$kick ne "" && $time > $kick} {
+            # half-period of 20 ns; the envelope falls by ring each half-period
+            set y [expr {($time - $kick) / 20e-9}]
+            set value [expr {$value + 0.02 * pow($ring, $y) * cos(acos(-1) * $y)}]
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+proc startup_record {name {tau 40e-9} {ring 0.3}} {
+    set dir [run_dir $name]
+    write_record [file join $dir startup.dat] {en stepref stepcn stepcp vref vcn vcp vtail} 1.5e-6 0.5e-9 \
+        [list startup_row $tau $ring]
+    return $dir
+}
+
+test startup-1 {settling from the slowest net, ringing from the damped kicks} -body {
+    figures_match [run_post startup_post.tcl [startup_record startup1]] {
+        settle_us   0.2303 0.002
+        ringing_pct 32.2   1.0
+        vref_v      1.0    0.001
+        vcn_v       0.9    0.001
+        vcp_v       0.4    0.001
+        vtail_v     0.7    0.001
+    }
+} -result ok
+
+test startup-2 {a slower vtail sets the settling, a weaker damping the ringing} -body {
+    figures_match [run_post startup_post.tcl [startup_record startup2 80e-9 0.6]] {
+        settle_us   0.3684 0.002
+        ringing_pct 60.8   1.0
+        vref_v      1.0    0.001
+        vcn_v       0.9    0.001
+        vcp_v       0.4    0.001
+        vtail_v     0.7    0.001
+    }
+} -result ok
+
+test startup-3 {a net still moving before the charge steps fails} -body {
+    fails_with [run_post startup_post.tcl [startup_record startup3 400e-9]] \
+        {*vtail before the charge steps is not flat*}
+} -result fails
+
+test startup-4 {missing column fails} -body {
+    set dir [run_dir startup4]
+    write_record [file join $dir startup.dat] {en stepref stepcn vref vcn vcp vtail} 1.5e-6 0.5e-9 \
+        [list apply {{time} {lreplace [startup_row 40e-9 0.3 $time] 3 3}}]
+    fails_with [run_post startup_post.tcl $dir] {*missing column stepcp*}
+} -result fails
+
+# ============================================================================
 # dac_post
 # ============================================================================
 # Steps of 1.2% with one of 1.9% and one of 0.3%.
