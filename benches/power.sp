@@ -12,7 +12,7 @@ iset mirror 0 {ib}
 set wr_singlescale
 set wr_vecnames
 save v(out_i) i(vmacro) i(vibmeter)
-tran 20p 1u 0 20p
+tran 50p 1u 0 50p
 meas tran imacro avg i(vmacro)   from=0.5u to=1u
 meas tran ipin   avg i(vibmeter) from=0.5u to=1u
 let p_mw = power_vdd * (imacro + ipin) * 1e3

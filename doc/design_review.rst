@@ -2,9 +2,12 @@
 Design review record
 =====================
 
+1 Review of the architecture
+============================
+
 The architecture was reviewed before design work against the
 specification alone, by calculation and without circuit simulation. A
-second reading of the plan added three cases (rows 11 to 13). Each row
+second reading of the plan added three cases (rows S1 to S3). Each row
 gives the failing case that was shown, its severity, the fix that the
 design carries, and the test or run that covers it. The last column says
 whether that run has been made on the first cut.
@@ -98,7 +101,7 @@ whether that run has been made on the first cut.
      - OTA3 and OTA4 sized at the real amplitude; synchroniser counted.
      - wake bench prints the v1 excursion
      - yes
-   * - 11
+   * - S1
      - Frequency and quadrature are judged on the schematic core, although
        the specification binds them on the extracted core.
      - major
@@ -106,7 +109,7 @@ whether that run has been made on the first cut.
        build, with mismatch on its devices, and fail without it.
      - not built: the core has no layout yet (signoff/pending)
      - no
-   * - 12
+   * - S2
      - ready can rise before the output settles, or after 2 us, with every
        row met.
      - major
@@ -114,7 +117,7 @@ whether that run has been made on the first cut.
        (ready no earlier than t_amp_us and t_freq_us), at 20 and 80 uA.
      - wake bench
      - yes
-   * - 13
+   * - S3
      - With clk running in power-down the clock tree switches and the
        macro exceeds 2 uA, while the pdn bench stops clk.
      - major
