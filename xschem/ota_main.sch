@@ -4,268 +4,379 @@ K {}
 V {}
 S {}
 E {}
+C {devices/ipin.sym} 160 -300 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} 420 -300 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} 880 -300 0 0 {name=p3 lab=out}
+C {devices/opin.sym} 1140 -300 0 0 {name=p4 lab=cp}
+C {devices/opin.sym} 1400 -300 0 0 {name=p5 lab=cn}
+C {devices/ipin.sym} -160 70 0 0 {name=p6 lab=vtail}
+C {devices/ipin.sym} -160 -760 0 0 {name=p7 lab=vcn}
+C {devices/ipin.sym} -160 -730 0 0 {name=p8 lab=vcp}
+C {devices/iopin.sym} -160 -700 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -160 100 0 0 {name=p10 lab=vss}
 T {============================================================
 ota_main.sch   integrator OTA with both output copies
-============================================================} -400 -560 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=inp}
-C {devices/ipin.sym} -400 -370 0 0 {name=p2 lab=inn}
-C {devices/opin.sym} -400 -340 0 0 {name=p3 lab=out}
-C {devices/opin.sym} -400 -310 0 0 {name=p4 lab=cp}
-C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=cn}
-C {devices/ipin.sym} -400 -250 0 0 {name=p6 lab=vtail}
-C {devices/ipin.sym} -400 -220 0 0 {name=p7 lab=vcn}
-C {devices/ipin.sym} -400 -190 0 0 {name=p8 lab=vcp}
-C {devices/iopin.sym} -400 -160 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -400 -130 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=XMT1 W=40 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+============================================================} -160 -900 0 0 0.3 0.3 {}
+T {Written by xschem/ota_main.tcl; edit the script, not this file.} -160 -830 0 0 0.2 0.2 {}
+T {vcn and vcp are not used: both cascode gates are biased here from the tail.} -160 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 20 0 0 {name=XBS W=10 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vtail}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {tail, same stack as the DAC diode} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=XMT2 W=64 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 20 0 1 {name=l1 sig_type=std_logic lab=vss}
+T {one tail finger: 1/12 of the tail current} 45 26 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -620 0 0 {name=XBP W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 520 30 0 1 {name=l7 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 520 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {tail cascode at 1 uA/um for 40 uA} 560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=XM1 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 -620 0 1 {name=l2 sig_type=std_logic lab=vdd}
+T {weak diode: pc sits about 0.25 V under the mirror gates} 45 -614 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -620 0 0 {name=XBM W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l9 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l10 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {gm/Id 17 at 20 uA, 70 MHz with 0.9 pF} 1060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=XM2 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2100 -620 0 1 {name=l3 sig_type=std_logic lab=vdd}
+T {copy of the pc leg current} 2125 -614 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 20 0 0 {name=XBN W=0.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l13 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l14 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l15 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {matched to m1} 1560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=XMP1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2100 20 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {weak diode: nc sits about 0.2 V over the mirror gates} 2125 26 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 390 20 0 0 {name=XMT W=120 L=1 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {short for a mirror pole near 1.5 GHz} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=XMQ1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 410 20 0 1 {name=l5 sig_type=std_logic lab=vss}
+T {one device, Vdsat 0.08 V at 124 uA, ss -20 C; the DAC copies it} 435 26 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 -300 0 0 {name=XM1 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 170 0 1 {name=l21 sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l22 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 520 230 0 1 {name=l23 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 520 200 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {low-voltage cascode diode, equal Vds} 560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=XMP2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 280 -300 0 1 {name=l6 sig_type=std_logic lab=vss}
+T {gm/Id 17 at 20 uA; sets gm/C} 305 -294 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 -300 0 0 {name=XM2 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l26 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l27 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {as mp1} 1060 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=XMQ2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 540 -300 0 1 {name=l7 sig_type=std_logic lab=vss}
+T {matched to XM1} 565 -294 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -620 0 0 {name=XP1 W=12 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 170 0 1 {name=l29 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=l30 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1520 230 0 1 {name=l31 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1520 200 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {as mq1} 1560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=XMP1O W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 280 -620 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {L = 0.3 for matching; W for d1 headroom at ss, 1.62 V} 305 -614 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -460 0 0 {name=XQ1 W=32 L=0.3 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l35 sig_type=std_logic lab=s1o}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {main output, sources Id1} 60 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=XMQ1O W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 280 -460 0 1 {name=l9 sig_type=std_logic lab=vdd}
+T {wide: low Vdsat keeps the copies to vdd - 0.4 V} 305 -454 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -620 0 0 {name=XP2 W=12 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 370 0 1 {name=l37 sig_type=std_logic lab=s1o}
-C {devices/lab_pin.sym} 480 400 0 0 {name=l38 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 520 430 0 1 {name=l39 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 520 400 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {output cascode} 560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=XMP1C W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 540 -620 0 1 {name=l10 sig_type=std_logic lab=vdd}
+T {as XP1} 565 -614 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -460 0 0 {name=XQ2 W=32 L=0.3 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 370 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 400 0 0 {name=l42 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 1020 430 0 1 {name=l43 sig_type=std_logic lab=s1c}
-C {devices/lab_pin.sym} 1020 400 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {plus copy, sources Id1} 1060 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=XMQ1C W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 540 -460 0 1 {name=l11 sig_type=std_logic lab=vdd}
+T {as XQ1} 565 -454 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -620 0 0 {name=XP1O W=12 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 370 0 1 {name=l45 sig_type=std_logic lab=s1c}
-C {devices/lab_pin.sym} 1480 400 0 0 {name=l46 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1520 430 0 1 {name=l47 sig_type=std_logic lab=cp}
-C {devices/lab_pin.sym} 1520 400 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {copy cascode} 1560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=XMP1N W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 800 -620 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {main output, sources Id1} 825 -614 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -460 0 0 {name=XQ1O W=32 L=0.3 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l49 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l51 sig_type=std_logic lab=s1n}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {Id1 into the n1 diode} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=XMQ1N W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 800 -460 0 1 {name=l13 sig_type=std_logic lab=vdd}
+T {as XQ1} 825 -454 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -620 0 0 {name=XP1C W=12 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 570 0 1 {name=l53 sig_type=std_logic lab=s1n}
-C {devices/lab_pin.sym} 480 600 0 0 {name=l54 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 520 630 0 1 {name=l55 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 520 600 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {cascode} 560 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=XMP2C W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1060 -620 0 1 {name=l14 sig_type=std_logic lab=vdd}
+T {plus copy, sources Id1} 1085 -614 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -460 0 0 {name=XQ1C W=32 L=0.3 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 570 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l58 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1020 630 0 1 {name=l59 sig_type=std_logic lab=s2c}
-C {devices/lab_pin.sym} 1020 600 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {minus copy, sources Id2} 1060 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=XMQ2C W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1060 -460 0 1 {name=l15 sig_type=std_logic lab=vdd}
+T {as XQ1} 1085 -454 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -620 0 0 {name=XP2C W=12 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 570 0 1 {name=l61 sig_type=std_logic lab=s2c}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l62 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1520 630 0 1 {name=l63 sig_type=std_logic lab=cn}
-C {devices/lab_pin.sym} 1520 600 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {copy cascode} 1560 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=XMP2N W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1320 -620 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {minus copy, sources Id2} 1345 -614 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -460 0 0 {name=XQ2C W=32 L=0.3 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l66 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l67 sig_type=std_logic lab=s2n}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {Id2 into the n2 diode} 60 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 800 0 0 {name=XMQ2N W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1320 -460 0 1 {name=l17 sig_type=std_logic lab=vdd}
+T {as XQ1} 1345 -454 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -620 0 0 {name=XP1N W=12 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 770 0 1 {name=l69 sig_type=std_logic lab=s2n}
-C {devices/lab_pin.sym} 480 800 0 0 {name=l70 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 520 830 0 1 {name=l71 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 520 800 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {cascode} 560 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=XMN1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1580 -620 0 1 {name=l18 sig_type=std_logic lab=vdd}
+T {Id1 into the n1 diode} 1605 -614 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -460 0 0 {name=XQ1N W=32 L=0.3 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 770 0 1 {name=l73 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 980 800 0 0 {name=l74 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1020 830 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 800 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {low-voltage cascode diode for Id1} 1060 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=XMK1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1580 -460 0 1 {name=l19 sig_type=std_logic lab=vdd}
+T {as XQ1} 1605 -454 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 -620 0 0 {name=XP2N W=12 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 770 0 1 {name=l77 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1480 800 0 0 {name=l78 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1520 830 0 1 {name=l79 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 1520 800 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {cascode} 1560 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=XMN2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1840 -620 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {Id2 into the n2 diode} 1865 -614 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 -460 0 0 {name=XQ2N W=32 L=0.3 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l81 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l82 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1000 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {low-voltage cascode diode for Id2} 60 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=XMK2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1840 -460 0 1 {name=l21 sig_type=std_logic lab=vdd}
+T {as XQ1} 1865 -454 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 -140 0 0 {name=XK2O W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 970 0 1 {name=l85 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 480 1000 0 0 {name=l86 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 520 1030 0 1 {name=l87 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 520 1000 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {cascode} 560 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=XMN2O W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 800 -140 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {long: output resistance for the copy DC} 825 -134 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 20 0 0 {name=XN2O W=4 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 970 0 1 {name=l89 sig_type=std_logic lab=c2o}
-C {devices/lab_pin.sym} 980 1000 0 0 {name=l90 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1020 1030 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 1000 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {main output, sinks Id2} 1060 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=XMK2O W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 800 20 0 1 {name=l23 sig_type=std_logic lab=vss}
+T {main output, sinks Id2} 825 26 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -140 0 0 {name=XK2C W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 970 0 1 {name=l93 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1480 1000 0 0 {name=l94 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1520 1030 0 1 {name=l95 sig_type=std_logic lab=c2o}
-C {devices/lab_pin.sym} 1520 1000 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {output cascode} 1560 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=XMN2C W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1060 -140 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {as XK2O} 1085 -134 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 20 0 0 {name=XN2C W=4 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l97 sig_type=std_logic lab=c2p}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {plus copy, sinks Id2} 60 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1200 0 0 {name=XMK2C W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1060 20 0 1 {name=l25 sig_type=std_logic lab=vss}
+T {plus copy, sinks Id2} 1085 26 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -140 0 0 {name=XK1C W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 1170 0 1 {name=l101 sig_type=std_logic lab=cp}
-C {devices/lab_pin.sym} 480 1200 0 0 {name=l102 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 520 1230 0 1 {name=l103 sig_type=std_logic lab=c2p}
-C {devices/lab_pin.sym} 520 1200 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {copy cascode} 560 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=XMN1C W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1320 -140 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {as XK2O} 1345 -134 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 20 0 0 {name=XN1C W=4 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 1170 0 1 {name=l105 sig_type=std_logic lab=c1n}
-C {devices/lab_pin.sym} 980 1200 0 0 {name=l106 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1020 1230 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 1200 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {minus copy, sinks Id1} 1060 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=XMK1C W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1320 20 0 1 {name=l27 sig_type=std_logic lab=vss}
+T {minus copy, sinks Id1} 1345 26 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -140 0 0 {name=XK1 W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 1170 0 1 {name=l109 sig_type=std_logic lab=cn}
-C {devices/lab_pin.sym} 1480 1200 0 0 {name=l110 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1520 1230 0 1 {name=l111 sig_type=std_logic lab=c1n}
-C {devices/lab_pin.sym} 1520 1200 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {copy cascode} 1560 1190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1580 -140 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {as XK2O} 1605 -134 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 20 0 0 {name=XN1 W=4 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1580 20 0 1 {name=l29 sig_type=std_logic lab=vss}
+T {L = 0.3 for matching; small gate load on n1, n2} 1605 26 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 -140 0 0 {name=XK2 W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1840 -140 0 1 {name=l30 sig_type=std_logic lab=vss}
+T {as XK2O} 1865 -134 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 20 0 0 {name=XN2 W=4 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1840 20 0 1 {name=l31 sig_type=std_logic lab=vss}
+T {as XN1} 1865 26 0 0 0.18 0.18 {}
+N 20 -650 20 -700 {}
+N 280 -650 280 -700 {}
+N 540 -650 540 -700 {}
+N 800 -650 800 -700 {}
+N 1060 -650 1060 -700 {}
+N 1320 -650 1320 -700 {}
+N 1580 -650 1580 -700 {}
+N 1840 -650 1840 -700 {}
+N 2100 -650 2100 -700 {}
+N -160 -700 20 -700 {}
+N 20 -700 280 -700 {}
+N 280 -700 540 -700 {}
+N 540 -700 800 -700 {}
+N 800 -700 1060 -700 {}
+N 1060 -700 1320 -700 {}
+N 1320 -700 1580 -700 {}
+N 1580 -700 1840 -700 {}
+N 1840 -700 2100 -700 {}
+N 20 50 20 100 {}
+N 410 50 410 100 {}
+N 800 50 800 100 {}
+N 1060 50 1060 100 {}
+N 1320 50 1320 100 {}
+N 1580 50 1580 100 {}
+N 1840 50 1840 100 {}
+N 2100 50 2100 100 {}
+N -160 100 20 100 {}
+N 20 100 410 100 {}
+N 410 100 800 100 {}
+N 800 100 1060 100 {}
+N 1060 100 1320 100 {}
+N 1320 100 1580 100 {}
+N 1580 100 1840 100 {}
+N 1840 100 2100 100 {}
+N 280 -590 280 -490 {}
+N 540 -590 540 -490 {}
+N 800 -590 800 -490 {}
+N 1060 -590 1060 -490 {}
+N 1320 -590 1320 -490 {}
+N 1580 -590 1580 -490 {}
+N 1840 -590 1840 -490 {}
+N 800 -110 800 -10 {}
+N 1060 -110 1060 -10 {}
+N 1320 -110 1320 -10 {}
+N 1580 -110 1580 -10 {}
+N 1840 -110 1840 -10 {}
+N 280 -430 280 -380 {}
+N 280 -380 280 -330 {}
+N 280 -380 340 -380 {}
+N 340 -380 340 -560 {}
+N 540 -430 540 -380 {}
+N 540 -380 540 -330 {}
+N 540 -380 600 -380 {}
+N 600 -380 600 -540 {}
+N 800 -430 800 -300 {}
+N 800 -300 800 -170 {}
+N 800 -300 880 -300 {}
+N 1060 -430 1060 -300 {}
+N 1060 -300 1060 -170 {}
+N 1060 -300 1140 -300 {}
+N 1320 -430 1320 -300 {}
+N 1320 -300 1320 -170 {}
+N 1320 -300 1400 -300 {}
+N 1580 -430 1580 -300 {}
+N 1580 -300 1580 -170 {}
+N 1580 -300 1640 -300 {}
+N 1640 -300 1640 -60 {}
+N 1840 -430 1840 -300 {}
+N 1840 -300 1840 -170 {}
+N 1840 -300 1900 -300 {}
+N 1900 -300 1900 -40 {}
+N 280 -270 280 -240 {}
+N 540 -270 540 -240 {}
+N 280 -240 410 -240 {}
+N 410 -240 540 -240 {}
+N 410 -240 410 -10 {}
+N 240 -300 160 -300 {}
+N 500 -300 420 -300 {}
+N 240 -620 220 -620 {}
+N 220 -620 220 -560 {}
+N 760 -620 740 -620 {}
+N 740 -620 740 -560 {}
+N 1020 -620 1000 -620 {}
+N 1000 -620 1000 -560 {}
+N 1540 -620 1520 -620 {}
+N 1520 -620 1520 -560 {}
+N 220 -560 340 -560 {}
+N 340 -560 740 -560 {}
+N 740 -560 1000 -560 {}
+N 1000 -560 1520 -560 {}
+C {devices/lab_pin.sym} 1520 -560 0 1 {name=l32 sig_type=std_logic lab=d1}
+N 500 -620 480 -620 {}
+N 480 -620 480 -540 {}
+N 1280 -620 1260 -620 {}
+N 1260 -620 1260 -540 {}
+N 1800 -620 1780 -620 {}
+N 1780 -620 1780 -540 {}
+N 480 -540 600 -540 {}
+N 600 -540 1260 -540 {}
+N 1260 -540 1780 -540 {}
+C {devices/lab_pin.sym} 1780 -540 0 1 {name=l33 sig_type=std_logic lab=d2}
+N 20 -590 20 -510 {}
+N 20 -510 20 -10 {}
+N -20 -620 -40 -620 {}
+N -40 -620 -40 -510 {}
+N 2060 -620 2040 -620 {}
+N 2040 -620 2040 -510 {}
+N 240 -460 220 -460 {}
+N 220 -460 220 -510 {}
+N 500 -460 480 -460 {}
+N 480 -460 480 -510 {}
+N 760 -460 740 -460 {}
+N 740 -460 740 -510 {}
+N 1020 -460 1000 -460 {}
+N 1000 -460 1000 -510 {}
+N 1280 -460 1260 -460 {}
+N 1260 -460 1260 -510 {}
+N 1540 -460 1520 -460 {}
+N 1520 -460 1520 -510 {}
+N 1800 -460 1780 -460 {}
+N 1780 -460 1780 -510 {}
+N -40 -510 20 -510 {}
+N 20 -510 220 -510 {}
+N 220 -510 480 -510 {}
+N 480 -510 740 -510 {}
+N 740 -510 1000 -510 {}
+N 1000 -510 1260 -510 {}
+N 1260 -510 1520 -510 {}
+N 1520 -510 1780 -510 {}
+N 1780 -510 2040 -510 {}
+C {devices/lab_pin.sym} 20 -510 0 1 {name=l34 sig_type=std_logic lab=pc}
+N 2100 -590 2100 -80 {}
+N 2100 -80 2100 -10 {}
+N 2060 20 2040 20 {}
+N 2040 20 2040 -80 {}
+N 760 -140 740 -140 {}
+N 740 -140 740 -80 {}
+N 1020 -140 1000 -140 {}
+N 1000 -140 1000 -80 {}
+N 1280 -140 1260 -140 {}
+N 1260 -140 1260 -80 {}
+N 1540 -140 1520 -140 {}
+N 1520 -140 1520 -80 {}
+N 1800 -140 1780 -140 {}
+N 1780 -140 1780 -80 {}
+N 740 -80 1000 -80 {}
+N 1000 -80 1260 -80 {}
+N 1260 -80 1520 -80 {}
+N 1520 -80 1780 -80 {}
+N 1780 -80 2040 -80 {}
+N 2040 -80 2100 -80 {}
+C {devices/lab_pin.sym} 740 -80 0 0 {name=l35 sig_type=std_logic lab=nc}
+N 1280 20 1260 20 {}
+N 1260 20 1260 -60 {}
+N 1540 20 1520 20 {}
+N 1520 20 1520 -60 {}
+N 1260 -60 1520 -60 {}
+N 1520 -60 1640 -60 {}
+C {devices/lab_pin.sym} 1640 -60 0 1 {name=l36 sig_type=std_logic lab=n1}
+N 760 20 740 20 {}
+N 740 20 740 -40 {}
+N 1020 20 1000 20 {}
+N 1000 20 1000 -40 {}
+N 1800 20 1780 20 {}
+N 1780 20 1780 -40 {}
+N 740 -40 1000 -40 {}
+N 1000 -40 1780 -40 {}
+N 1780 -40 1900 -40 {}
+C {devices/lab_pin.sym} 1900 -40 0 1 {name=l37 sig_type=std_logic lab=n2}
+N -20 20 -40 20 {}
+N -40 20 -40 70 {}
+N 370 20 350 20 {}
+N 350 20 350 70 {}
+N -160 70 -40 70 {}
+N -40 70 350 70 {}
