@@ -102,4 +102,38 @@ from its clamp level as it does at wake-up.
 At ss, 1.62 V, -20 C and 80 uA the gm of OTA1 rose only 12% from code
 35 to code 63 and one step was -0.31% (signoff sim, dac, schematic). The
 tail current reaches 1.53 Ib, 122 uA, and the tail cascode and input pair
-run out of headroom under vref. Open (signoff/pending).
+run out of headroom under vref. Fix: one tail device of W = 120 um,
+L = 1 um (Vdsat 0.08 V at 120 uA, drain at 0.23 V) and the same device
+in the DAC's tail copy. The span up is now 36.5% there.
+
+10 Copy offset from fixed cascode gates
+========================================
+
+With the mirrors at L = 0.3 um and their cascode gates on the shared vcn
+and vcp, a copy held at 0.5 V or at vdd - 0.4 V carried up to 10% of Ib
+at ff, 1.98 V, 85 C (block deck, code 35). vcn stays near 1.0 V and vcp
+between 0.17 and 0.67 V over the corners, while the branch current in
+ota_main moves 4:1 with Ib and 2.7:1 with the code, so no cascode size
+keeps both the mirrors and the cascodes saturated over that range. Fix:
+ota_main biases its own cascode gates from a leg of 1/12 of the tail
+(pc through a weak PMOS diode, nc through a weak NMOS diode), so the
+gates track the branch current. The worst copy DC is now 0.9% of Ib.
+
+11 Input pair in triode with narrow PMOS mirrors
+================================================
+
+PMOS mirrors of W = 6 um, L = 0.3 um need 1.26 V of Vsg at ss, 1.62 V,
+-20 C and 62 uA a side, which puts the pair drains at 0.36 V over a tail
+node at 0.23 V. gm at code 63 then fell below its value at code 35 at
+80 uA (block deck). Fix: W = 12 um, which lifts the drains to 0.38 V at
+code 63 and gives 36% of span there.
+
+12 Excess phase of the L = 0.3 um mirrors
+=========================================
+
+At L = 0.3 um the PMOS diode nodes carry four gates each, and the main
+output lags 12 to 13 degrees at 100 MHz (tt, 68 uA), against 4.3 for the
+first cut at L = 0.15 um. Narrower PMOS mirrors do not help (10 degrees
+at W = 6 um, with the pair in triode, see 11). PMOS mirrors at
+W = 8 um, L = 0.15 um give 7 to 9 degrees, but the copy DC at vdd - 0.4 V
+then reaches 1.4% of Ib at ff, 1.98 V, 85 C. Open (signoff/pending).

@@ -1,0 +1,12 @@
+# ============================================================================
+# schematics.mk   schematics written by Tcl scripts
+# ============================================================================
+DRAWN := ota_main trimdac
+
+.PHONY: schematics
+
+# The scripts are the source; the .sch files are committed beside them.
+schematics: $(DRAWN:%=xschem/%.sch)
+
+xschem/%.sch: xschem/%.tcl xschem/draw.tcl
+	tclsh $<

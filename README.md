@@ -79,7 +79,7 @@ installs the Debian packages that the checks use and runs `make check`.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: ota_main, ota_damp, maxdet, agc, bias, trimdac, obuf |
+| xschem/ | leaf schematics: ota_main, ota_damp, maxdet, agc, bias, trimdac, obuf; ota_main and trimdac are written by their Tcl scripts (`make schematics`) |
 | spice/ | core, borquad_analog, borquad and the sequencer shell |
 | rtl/ | wake-up sequencer in SystemVerilog |
 | flow/ | synthesis and netlist scripts of the sequencer |
