@@ -30,6 +30,7 @@ $(BLOCK_BUILD)/%.spice: $(BUILD)/xschem/%.spice
 define block_run
 $(BLOCK_RUN)/$(1)/$(2).log: tests/blocks/$(2)_check.sp block-netlists
 	rm -rf $(BLOCK_RUN)/$(1)/$(2) && mkdir -p $(BLOCK_RUN)/$(1)/$(2)
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(BLOCK_RUN)/$(1)/$(2)/.spiceinit
 	set -- $(BLOCK_$(1)); sed \
 	    -e "s/^\.lib \(.*sky130\.lib\.spice\) tt$$$$/.lib \1 $$$$1/" \
 	    -e "s/^\.temp 27$$$$/.temp $$$$2/" \

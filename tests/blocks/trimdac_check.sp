@@ -58,26 +58,11 @@ XLMX     imx      imx     0      0       sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 m
 XLBUF    ibuf     ibuf    0      0       sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 mult=1 m=1
 
 * ============================================================================
-* device under test and one core tail stack at 0.5 V
+* device under test and one core tail device, its drain at the tail node level
 * ============================================================================
 XDUT     iref trim0 trim1 trim2 trim3 trim4 trim5 vtail vcn pd vdd_dac 0 trimdac
-Vtail_d  tail_d   0       0.5
-XTC1     tail_d vcn tail_m 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 mult=1 m=1
-XTC2     tail_d vcn tail_m 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 mult=1 m=1
-XTC3     tail_d vcn tail_m 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 mult=1 m=1
-XTC4     tail_d vcn tail_m 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 mult=1 m=1
-XTC5     tail_d vcn tail_m 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 mult=1 m=1
-XTC6     tail_d vcn tail_m 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 mult=1 m=1
-XTC7     tail_d vcn tail_m 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 mult=1 m=1
-XTC8     tail_d vcn tail_m 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 mult=1 m=1
-XTB1     tail_m vtail 0 0     sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 mult=1 m=1
-XTB2     tail_m vtail 0 0     sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 mult=1 m=1
-XTB3     tail_m vtail 0 0     sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 mult=1 m=1
-XTB4     tail_m vtail 0 0     sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 mult=1 m=1
-XTB5     tail_m vtail 0 0     sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 mult=1 m=1
-XTB6     tail_m vtail 0 0     sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 mult=1 m=1
-XTB7     tail_m vtail 0 0     sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 mult=1 m=1
-XTB8     tail_m vtail 0 0     sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 mult=1 m=1
+Vtail_d  tail_d   0       0.3
+XT       tail_d vtail 0 0    sky130_fd_pr__nfet_01v8 L=1 W=120 nf=12 mult=1 m=1
 
 .control
 set num_threads=1
@@ -191,7 +176,7 @@ foreach bit 2 3 4
   alter Vt$bit dc = 0
 end
 op
-let tol = 0.01 * i(Vtail_d) / (8 * @m.xtb1.msky130_fd_pr__nfet_01v8[gm])
+let tol = 0.01 * i(Vtail_d) / @m.xt.msky130_fd_pr__nfet_01v8[gm]
 set tol_vtail = "$&tol"
 destroy all
 alterparam run0 = 0
