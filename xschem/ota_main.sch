@@ -30,7 +30,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -620 0 1 {name=l2 sig_type=std_logic lab=vdd}
-T {weak diode: pc sits about 0.25 V under the mirror gates} 45 -614 0 0 0.18 0.18 {}
+T {weak diode: pc sits about 0.35 V under the mirror gates} 45 -614 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 -620 0 0 {name=XBM W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

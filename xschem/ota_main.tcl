@@ -54,7 +54,7 @@ set cascode_n "long: output resistance for the copy DC"
 
 # local cascode bias legs, 1/12 of the tail
 mos nfet XBS $column_bias $row_nmirror 10 1 1 vss "one tail finger: 1/12 of the tail current"
-mos pfet XBP $column_bias $row_pmirror 1 1 1 vdd "weak diode: pc sits about 0.25 V under the mirror gates"
+mos pfet XBP $column_bias $row_pmirror 1 1 1 vdd "weak diode: pc sits about 0.35 V under the mirror gates"
 mos pfet XBM $column_ncbias $row_pmirror 1 1 1 vdd "copy of the pc leg current"
 mos nfet XBN $column_ncbias $row_nmirror 0.5 1 1 vss "weak diode: nc sits about 0.2 V over the mirror gates"
 
