@@ -137,3 +137,14 @@ first cut at L = 0.15 um. Narrower PMOS mirrors do not help (10 degrees
 at W = 6 um, with the pair in triode, see 11). PMOS mirrors at
 W = 8 um, L = 0.15 um give 7 to 9 degrees, but the copy DC at vdd - 0.4 V
 then reaches 1.4% of Ib at ff, 1.98 V, 85 C. Open (signoff/pending).
+
+13 Amplitude not regulated with the slower OTA
+===============================================
+
+With the ota_main of 10 to 14 degrees of excess phase, the wake bench
+settles at 2.7 to 4.4 times 0.222 Ib at tt and 2.9 to 3.9 times at
+ss_cold (signoff sim, wake, schematic). At tt and 80 uA vdamp climbs to
+0.85 V and stays there while v1 swings 235 mV about vref, so OTA3 and
+OTA4 at their bound cannot cancel the negative damping that the excess
+phase adds (about tan 13 degrees, 0.23 of gm1). Open: the damping range
+of OTA3 and OTA4 must grow about threefold, or the OTA must get faster.
