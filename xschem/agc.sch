@@ -6,265 +6,279 @@ S {}
 E {}
 T {============================================================
 agc.sch   PI amplitude control and damping tail bias
-============================================================} -400 -560 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=imax}
-C {devices/ipin.sym} -400 -370 0 0 {name=p2 lab=imaxm}
-C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=iagc}
-C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=run}
-C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=vdamp}
-C {devices/ipin.sym} -400 -250 0 0 {name=p6 lab=vcn}
-C {devices/ipin.sym} -400 -220 0 0 {name=p7 lab=pd}
-C {devices/iopin.sym} -400 -190 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -400 -160 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=XMI1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+============================================================} -400 -640 0 0 0.3 0.3 {}
+T {Written by xschem/draw.tcl. Edit the script, not this file.} -400 -520 0 0 0.2 0.2 {}
+C {devices/iopin.sym} 1700 -160 0 1 {name=p17 lab=imax}
+C {devices/ipin.sym} 740 -140 0 0 {name=p11 lab=imaxm}
+C {devices/ipin.sym} -300 260 0 0 {name=p3 lab=iagc}
+C {devices/ipin.sym} 2140 -20 0 0 {name=p22 lab=run}
+C {devices/opin.sym} 1500 -100 0 1 {name=p16 lab=vdamp}
+C {devices/ipin.sym} 1180 200 0 0 {name=p14 lab=vcn}
+C {devices/ipin.sym} 1840 -20 0 0 {name=p18 lab=pd}
+C {devices/iopin.sym} -120 -320 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -120 420 0 0 {name=p2 lab=vss}
+N -120 -320 -40 -320 {}
+N -120 420 -40 420 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 320 0 0 {name=XMG1A W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {pd inverter} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=XMI2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {iagc diode, two units} -150 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=XMG1B W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 520 30 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {pd inverter} 560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=XMI3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W = 1, L = 2 for matching} 50 310 0 0 0.2 0.2 {}
+N -180 320 -180 350 {}
+N -180 350 -180 420 {}
+N 20 320 20 350 {}
+N 20 350 20 420 {}
+N -20 320 -20 260 {}
+N -20 260 20 260 {}
+N 20 260 20 290 {}
+N -180 290 -180 260 {}
+N -180 260 -20 260 {}
+N -300 260 -180 260 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=XMG2 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l10 sig_type=std_logic lab=run}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 sig_type=std_logic lab=runb}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {run inverter} 1060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=XMI4 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {one unit, Ib/10} 250 310 0 0 0.2 0.2 {}
+N 220 320 220 350 {}
+N 220 350 220 420 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -220 0 0 {name=XMG3 W=16 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l13 sig_type=std_logic lab=runb}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l14 sig_type=std_logic lab=run}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {run inverter} 1560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=XMG1 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {Ib/10 diode, wide for headroom at ss} 250 -230 0 0 0.2 0.2 {}
+N 220 -220 220 -250 {}
+N 220 -250 220 -320 {}
+N 180 -220 180 -160 {}
+N 180 -160 220 -160 {}
+N 220 -190 220 -160 {}
+N 220 -160 220 290 {}
+C {devices/lab_pin.sym} 220 -160 0 1 {name=l4 sig_type=std_logic lab=pa}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -220 0 0 {name=XMG4 W=16 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=iagc}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=iagc}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {iagc diode, Ib/5} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=XMG2 W=0.42 L=2.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {Ib/10 onto CA, as XMG3} 850 -230 0 0 0.2 0.2 {}
+N 820 -220 820 -250 {}
+N 820 -250 820 -320 {}
+N -220 320 -220 380 {}
+N -220 380 -20 380 {}
+N -20 320 -20 380 {}
+N -20 380 180 380 {}
+N 180 320 180 380 {}
+N 180 -220 180 -280 {}
+N 180 -280 380 -280 {}
+N 380 -280 780 -280 {}
+N 780 -280 980 -280 {}
+N 780 -220 780 -280 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -220 0 0 {name=XMCP W=28 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 170 0 1 {name=l21 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l22 sig_type=std_logic lab=iagc}
-C {devices/lab_pin.sym} 520 230 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 200 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {Ib/50 for the integrator} 560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=XMG3 W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {1.75 Ib/10: damping near Ib/13 at the release} 450 -230 0 0 0.2 0.2 {}
+N 420 -220 420 -250 {}
+N 420 -250 420 -320 {}
+N 380 -220 380 -280 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=XMC1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l26 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l27 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {turned to a source} 1060 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=XMG4 W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {replica of XMGT} 450 110 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 120 0 1 {name=l5 sig_type=std_logic lab=vss}
+N 380 120 380 60 {}
+N 380 60 420 60 {}
+N 420 60 420 90 {}
+N 420 -190 420 -120 {}
+N 420 -120 420 60 {}
+C {sky130_fd_pr/res_high_po.sym} 420 240 0 0 {name=XRC W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+T {replica of XRD} 450 230 0 0 0.2 0.2 {}
+N 420 150 420 210 {}
+N 420 270 420 420 {}
+C {devices/lab_pin.sym} 400 240 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=XMC4 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 170 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=l30 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 1520 230 0 1 {name=l31 sig_type=std_logic lab=imax}
-C {devices/lab_pin.sym} 1520 200 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {reference into the integrator} 1560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=XCA1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l33 sig_type=std_logic lab=imax}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {integrator, 1.8 pF} 60 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 400 0 0 {name=XCA2 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 370 0 0 {name=l35 sig_type=std_logic lab=imax}
-C {devices/lab_pin.sym} 500 430 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {integrator, 1.8 pF} 560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=XMG5 W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {hold switch} 650 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=XMC3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 370 0 1 {name=l37 sig_type=std_logic lab=pl}
-C {devices/lab_pin.sym} 980 400 0 0 {name=l38 sig_type=std_logic lab=iagc}
-C {devices/lab_pin.sym} 1020 430 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 400 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {bound, Ib/2} 1060 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=XMG6 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {hold switch} 650 50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 580 -60 0 0 {name=l7 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 580 60 0 0 {name=l8 sig_type=std_logic lab=runb}
+C {devices/lab_pin.sym} 620 -60 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 60 0 1 {name=l10 sig_type=std_logic lab=vss}
+N 620 -90 620 -120 {}
+N 620 -120 420 -120 {}
+N 620 90 420 90 {}
+N 620 -30 620 0 {}
+N 620 0 620 30 {}
+N 620 0 820 0 {}
+N 820 -190 820 -140 {}
+N 820 -140 820 0 {}
+N 820 0 820 100 {}
+N 820 100 820 210 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 240 0 0 {name=XCA W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {CA, 1 pF: integral zero near 1 MHz} 860 230 0 0 0.2 0.2 {}
+N 820 270 820 420 {}
+N 740 -140 820 -140 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -220 0 0 {name=XMK W=24 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 370 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 400 0 0 {name=l42 sig_type=std_logic lab=pl}
-C {devices/lab_pin.sym} 1520 430 0 1 {name=l43 sig_type=std_logic lab=pl}
-C {devices/lab_pin.sym} 1520 400 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {bound mirror} 1560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=XMPL W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {bound, 1.5 Ib/10 into vdamp} 1050 -230 0 0 0.2 0.2 {}
+N 1020 -220 1020 -250 {}
+N 1020 -250 1020 -320 {}
+N 980 -220 980 -280 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=XMGT W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l46 sig_type=std_logic lab=pl}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l47 sig_type=std_logic lab=lim}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {series bound on the damping tail} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 600 0 0 {name=XRD W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 570 0 0 {name=l49 sig_type=std_logic lab=lim}
-C {devices/lab_pin.sym} 500 630 0 0 {name=l50 sig_type=std_logic lab=ls}
-C {devices/lab_pin.sym} 480 600 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {degeneration, about 20 kOhm} 560 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=XMGT W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {integral transconductor, CA at 0.6 V or more} 1050 90 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 100 0 1 {name=l12 sig_type=std_logic lab=vss}
+N 820 100 980 100 {}
+C {sky130_fd_pr/res_high_po.sym} 1020 220 0 0 {name=XRD W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+T {degeneration, about 10 kOhm} 1050 210 0 0 0.2 0.2 {}
+N 1020 130 1020 190 {}
+N 1020 250 1020 420 {}
+C {devices/lab_pin.sym} 1000 220 0 0 {name=l13 sig_type=std_logic lab=vss}
+N 1020 -190 1020 -100 {}
+N 1020 -100 1020 70 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=XMD2 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 570 0 1 {name=l52 sig_type=std_logic lab=ls}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l53 sig_type=std_logic lab=imax}
-C {devices/lab_pin.sym} 1020 630 0 1 {name=l54 sig_type=std_logic lab=vdamp}
-C {devices/lab_pin.sym} 1020 600 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {transconductor on the integrator} 1060 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=XMM1 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {cascode as in ota_damp} 1250 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 320 0 0 {name=XMD1 W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 570 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l57 sig_type=std_logic lab=imaxm}
-C {devices/lab_pin.sym} 1520 630 0 1 {name=l58 sig_type=std_logic lab=imaxm}
-C {devices/lab_pin.sym} 1520 600 0 1 {name=l59 sig_type=std_logic lab=vdd}
-T {proportional path, imaxm in} 1560 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=XMM2 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {tail diode as in ota_damp} 1250 310 0 0 0.2 0.2 {}
+N 1220 320 1220 350 {}
+N 1220 350 1220 420 {}
+N 1220 230 1220 290 {}
+N 1180 320 1140 320 {}
+N 1140 320 1140 -100 {}
+N 1220 170 1220 -100 {}
+N 1020 -100 1140 -100 {}
+N 1140 -100 1220 -100 {}
+N 1220 -100 1420 -100 {}
+N 1420 -100 1500 -100 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -220 0 0 {name=XMX2 W=10 L=0.2 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l61 sig_type=std_logic lab=imaxm}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l62 sig_type=std_logic lab=vdamp}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l63 sig_type=std_logic lab=vdd}
-T {proportional path, sourced} 60 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=XMM3 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {five times XMX1} 1450 -230 0 0 0.2 0.2 {}
+N 1420 -220 1420 -250 {}
+N 1420 -250 1420 -320 {}
+N 1420 -190 1420 -100 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -220 0 0 {name=XMX1 W=2 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 770 0 1 {name=l64 sig_type=std_logic lab=vdamp}
-C {devices/lab_pin.sym} 480 800 0 0 {name=l65 sig_type=std_logic lab=iagc}
-C {devices/lab_pin.sym} 520 830 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 800 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {subtracts Ib/10, no DC in the tails} 560 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=XMD1 W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {imax diode, short: imax above 0.6 V at ss} 1650 -230 0 0 0.2 0.2 {}
+N 1620 -220 1620 -250 {}
+N 1620 -250 1620 -320 {}
+N 1580 -220 1580 -160 {}
+N 1580 -160 1620 -160 {}
+N 1620 -190 1620 -160 {}
+N 1620 -160 1700 -160 {}
+N 1380 -220 1380 -280 {}
+N 1380 -280 1580 -280 {}
+N 1580 -280 1580 -220 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -100 0 0 {name=XMI1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 770 0 1 {name=l68 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 980 800 0 0 {name=l69 sig_type=std_logic lab=vdamp}
-C {devices/lab_pin.sym} 1020 830 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 800 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {damping tail diode} 1060 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=XMD2 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {} 1950 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 60 0 0 {name=XMI2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 770 0 1 {name=l72 sig_type=std_logic lab=vdamp}
-C {devices/lab_pin.sym} 1480 800 0 0 {name=l73 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1520 830 0 1 {name=l74 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 1520 800 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {wide-swing cascode} 1560 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=XRC W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 970 0 0 {name=l76 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=l77 sig_type=std_logic lab=cs}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {clamp replica of rd} 60 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=XMC1 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {pd inverter} 1950 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=XMI3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 970 0 1 {name=l79 sig_type=std_logic lab=cs}
-C {devices/lab_pin.sym} 480 1000 0 0 {name=l80 sig_type=std_logic lab=vcl}
-C {devices/lab_pin.sym} 520 1030 0 1 {name=l81 sig_type=std_logic lab=vcl}
-C {devices/lab_pin.sym} 520 1000 0 1 {name=l82 sig_type=std_logic lab=vdd}
-T {clamp replica of mgt} 560 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=XMC2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {} 2250 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 60 0 0 {name=XMI4 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 970 0 1 {name=l83 sig_type=std_logic lab=vcl}
-C {devices/lab_pin.sym} 980 1000 0 0 {name=l84 sig_type=std_logic lab=iagc}
-C {devices/lab_pin.sym} 1020 1030 0 1 {name=l85 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 1000 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {clamp level at Ib/10 in the tails} 1060 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=XMC3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {run inverter} 2250 50 0 0 0.2 0.2 {}
+N 1880 -100 1880 -20 {}
+N 1880 -20 1880 60 {}
+N 1920 -70 1920 -20 {}
+N 1920 -20 1920 30 {}
+N 1880 -20 1840 -20 {}
+N 1920 -20 1960 -20 {}
+C {devices/lab_pin.sym} 1960 -20 0 1 {name=l19 sig_type=std_logic lab=pdb}
+N 1920 -100 1920 -130 {}
+C {devices/lab_pin.sym} 1920 -130 0 1 {name=l20 sig_type=std_logic lab=vdd}
+N 1920 60 1920 90 {}
+C {devices/lab_pin.sym} 1920 90 0 1 {name=l21 sig_type=std_logic lab=vss}
+N 2180 -100 2180 -20 {}
+N 2180 -20 2180 60 {}
+N 2220 -70 2220 -20 {}
+N 2220 -20 2220 30 {}
+N 2180 -20 2140 -20 {}
+N 2220 -20 2260 -20 {}
+C {devices/lab_pin.sym} 2260 -20 0 1 {name=l23 sig_type=std_logic lab=runb}
+N 2220 -100 2220 -130 {}
+C {devices/lab_pin.sym} 2220 -130 0 1 {name=l24 sig_type=std_logic lab=vdd}
+N 2220 60 2220 90 {}
+C {devices/lab_pin.sym} 2220 90 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 320 0 0 {name=XMS1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 970 0 1 {name=l87 sig_type=std_logic lab=imax}
-C {devices/lab_pin.sym} 1480 1000 0 0 {name=l88 sig_type=std_logic lab=runb}
-C {devices/lab_pin.sym} 1520 1030 0 1 {name=l89 sig_type=std_logic lab=vcl}
-C {devices/lab_pin.sym} 1520 1000 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {clamp switch} 1560 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=XMC4 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {power-down} 1950 310 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1920 290 0 1 {name=l26 sig_type=std_logic lab=iagc}
+C {devices/lab_pin.sym} 1880 320 0 0 {name=l27 sig_type=std_logic lab=pd}
+N 1920 320 1920 350 {}
+C {devices/lab_pin.sym} 1920 350 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 320 0 0 {name=XMS2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l91 sig_type=std_logic lab=vcl}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l92 sig_type=std_logic lab=run}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l93 sig_type=std_logic lab=imax}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l94 sig_type=std_logic lab=vdd}
-T {clamp switch} 60 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1200 0 0 {name=XMS1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {power-down} 2250 310 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 290 0 1 {name=l29 sig_type=std_logic lab=vdamp}
+C {devices/lab_pin.sym} 2180 320 0 0 {name=l30 sig_type=std_logic lab=pd}
+N 2220 320 2220 350 {}
+C {devices/lab_pin.sym} 2220 350 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -220 0 0 {name=XMS3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 1170 0 1 {name=l95 sig_type=std_logic lab=iagc}
-C {devices/lab_pin.sym} 480 1200 0 0 {name=l96 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 520 1230 0 1 {name=l97 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 1200 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {power-down} 560 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=XMS2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {power-down} 1950 -230 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1920 -190 0 1 {name=l32 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1880 -220 0 0 {name=l33 sig_type=std_logic lab=pdb}
+N 1920 -220 1920 -250 {}
+C {devices/lab_pin.sym} 1920 -250 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -220 0 0 {name=XMS5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 1170 0 1 {name=l99 sig_type=std_logic lab=vdamp}
-C {devices/lab_pin.sym} 980 1200 0 0 {name=l100 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1020 1230 0 1 {name=l101 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 1200 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {power-down} 1060 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=XMS3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 1170 0 1 {name=l103 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 1200 0 0 {name=l104 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 1520 1230 0 1 {name=l105 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 1520 1200 0 1 {name=l106 sig_type=std_logic lab=vdd}
-T {power-down} 1560 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=XMS4 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l107 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l108 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l109 sig_type=std_logic lab=pl}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=l110 sig_type=std_logic lab=vdd}
-T {power-down} 60 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1400 0 0 {name=XMS5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 1370 0 1 {name=l111 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 1400 0 0 {name=l112 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 520 1430 0 1 {name=l113 sig_type=std_logic lab=imaxm}
-C {devices/lab_pin.sym} 520 1400 0 1 {name=l114 sig_type=std_logic lab=vdd}
-T {power-down} 560 1390 0 0 0.2 0.2 {}
+T {power-down} 2250 -230 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 -190 0 1 {name=l35 sig_type=std_logic lab=imax}
+C {devices/lab_pin.sym} 2180 -220 0 0 {name=l36 sig_type=std_logic lab=pdb}
+N 2220 -220 2220 -250 {}
+C {devices/lab_pin.sym} 2220 -250 0 1 {name=l37 sig_type=std_logic lab=vdd}
+N -240 -320 220 -320 {}
+N 220 -320 420 -320 {}
+N 420 -320 820 -320 {}
+N 820 -320 1020 -320 {}
+N 1020 -320 1420 -320 {}
+N 1420 -320 1620 -320 {}
+N 1620 -320 1660 -320 {}
+N -240 420 -180 420 {}
+N -180 420 20 420 {}
+N 20 420 220 420 {}
+N 220 420 1220 420 {}
+N 1220 420 1660 420 {}

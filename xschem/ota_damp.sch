@@ -6,156 +6,172 @@ S {}
 E {}
 T {============================================================
 ota_damp.sch   damping OTA across an integrating capacitor
-============================================================} -400 -560 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=inp}
-C {devices/ipin.sym} -400 -370 0 0 {name=p2 lab=inn}
-C {devices/opin.sym} -400 -340 0 0 {name=p3 lab=out}
-C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=vdamp}
-C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=vcn}
-C {devices/ipin.sym} -400 -250 0 0 {name=p6 lab=vcp}
-C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -400 -190 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=XMT1 W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+============================================================} -400 -640 0 0 0.3 0.3 {}
+T {Written by xschem/draw.tcl. Edit the script, not this file.} -400 -520 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 200 80 0 0 {name=p42 lab=inp}
+C {devices/ipin.sym} 800 80 0 1 {name=p43 lab=inn}
+C {devices/opin.sym} 1200 0 0 1 {name=p59 lab=out}
+C {devices/ipin.sym} 440 320 0 0 {name=p46 lab=vdamp}
+C {devices/ipin.sym} 480 200 0 0 {name=p44 lab=vcn}
+C {devices/ipin.sym} 280 -60 0 0 {name=p47 lab=vcp}
+C {devices/iopin.sym} -40 -320 0 0 {name=p38 lab=vdd}
+C {devices/iopin.sym} -40 420 0 0 {name=p39 lab=vss}
+N -40 -320 40 -320 {}
+N -40 420 40 420 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=XM1 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vdamp}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {tail 1:1 with the AGC diode} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=XMT2 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {pair: peak current below a fifth of the tail at 26 mV} 350 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 80 0 1 {name=XM2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 520 30 0 1 {name=l7 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 520 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {tail cascode} 560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=XM1 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {as XM1} 590 70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 80 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 80 0 0 {name=l41 sig_type=std_logic lab=vss}
+N 200 80 280 80 {}
+N 720 80 800 80 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=XMT2 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l9 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l10 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {gm/Id near 12, linear at 40 mV} 1060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=XM2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {cascode, as in agc} 550 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 200 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 320 0 0 {name=XMT1 W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l13 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l14 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l15 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {matched to m1} 1560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=XMP1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {tail, 1:1 with the agc diode} 550 310 0 0 0.2 0.2 {}
+N 520 320 520 350 {}
+N 520 350 520 420 {}
+N 440 320 480 320 {}
+N 320 110 320 140 {}
+N 320 140 520 140 {}
+N 520 140 680 140 {}
+N 680 140 680 110 {}
+N 520 170 520 140 {}
+N 520 230 520 290 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=XMP1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {low-voltage cascode diode} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=XMQ1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {load} 350 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=XMQ1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 170 0 1 {name=l21 sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l22 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 520 230 0 1 {name=l23 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 520 200 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {cascode} 560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=XMP2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {load cascode} 350 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 1 {name=XMP2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l26 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l27 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {low-voltage cascode diode} 1060 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=XMQ2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {load} 610 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -60 0 1 {name=XMQ2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 170 0 1 {name=l29 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=l30 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1520 230 0 1 {name=l31 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1520 200 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {cascode} 1560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=XMP1O W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {load cascode} 530 -70 0 0 0.2 0.2 {}
+N 320 -200 320 -230 {}
+N 320 -230 320 -320 {}
+N 320 -170 320 -90 {}
+N 680 -200 680 -230 {}
+N 680 -230 680 -320 {}
+N 680 -170 680 -90 {}
+C {devices/lab_pin.sym} 720 -60 0 1 {name=l48 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 320 -60 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 680 -60 0 0 {name=l50 sig_type=std_logic lab=vdd}
+N 320 -30 320 20 {}
+N 320 20 320 50 {}
+N 680 -30 680 20 {}
+N 680 20 680 50 {}
+N 320 20 240 20 {}
+N 240 20 240 -200 {}
+N 240 -200 280 -200 {}
+N 680 20 760 20 {}
+N 760 20 760 -200 {}
+N 760 -200 720 -200 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 1 {name=XMP1O W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l35 sig_type=std_logic lab=s1o}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {output, sources Id1} 60 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=XMQ1O W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {copy of side 1} -90 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -60 0 1 {name=XMQ1O W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 370 0 1 {name=l37 sig_type=std_logic lab=s1o}
-C {devices/lab_pin.sym} 480 400 0 0 {name=l38 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 520 430 0 1 {name=l39 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 520 400 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {output cascode} 560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=XMP2N W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {} 50 -70 0 0 0.2 0.2 {}
+N 80 -200 80 -230 {}
+N 80 -230 80 -320 {}
+N 80 -170 80 -90 {}
+C {devices/lab_pin.sym} 120 -60 0 1 {name=l51 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 80 -60 0 0 {name=l52 sig_type=std_logic lab=vdd}
+N 240 -200 120 -200 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=XMP2N W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 370 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 400 0 0 {name=l42 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1020 430 0 1 {name=l43 sig_type=std_logic lab=s2n}
-C {devices/lab_pin.sym} 1020 400 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {Id2 into the n2 diode} 1060 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=XMQ2N W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {copy of side 2} 950 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -60 0 0 {name=XMQ2N W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 370 0 1 {name=l45 sig_type=std_logic lab=s2n}
-C {devices/lab_pin.sym} 1480 400 0 0 {name=l46 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1520 430 0 1 {name=l47 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1520 400 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {cascode} 1560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=XMN2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {} 950 -70 0 0 0.2 0.2 {}
+N 920 -200 920 -230 {}
+N 920 -230 920 -320 {}
+N 920 -170 920 -90 {}
+C {devices/lab_pin.sym} 880 -60 0 0 {name=l53 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 920 -60 0 1 {name=l54 sig_type=std_logic lab=vdd}
+N 760 -200 880 -200 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 80 0 0 {name=XMK2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l49 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {low-voltage cascode diode} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=XMK2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {mirror cascode} 950 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=XMN2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 570 0 1 {name=l53 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 480 600 0 0 {name=l54 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 520 630 0 1 {name=l55 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 520 600 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {cascode} 560 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=XMN2O W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {mirror} 950 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 880 80 0 0 {name=l55 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 920 80 0 1 {name=l56 sig_type=std_logic lab=vss}
+N 920 200 920 230 {}
+N 920 230 920 420 {}
+N 920 -30 920 10 {}
+N 920 10 920 50 {}
+N 920 110 920 170 {}
+N 920 10 860 10 {}
+N 860 10 860 200 {}
+N 860 200 880 200 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 80 0 0 {name=XMK2O W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 570 0 1 {name=l57 sig_type=std_logic lab=c2o}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l58 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1020 630 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 600 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {output, sinks Id2} 1060 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=XMK2O W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {} 1150 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=XMN2O W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 570 0 1 {name=l61 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l62 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1520 630 0 1 {name=l63 sig_type=std_logic lab=c2o}
-C {devices/lab_pin.sym} 1520 600 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {output cascode} 1560 590 0 0 0.2 0.2 {}
+T {mirror output} 1150 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1080 80 0 0 {name=l57 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 1120 80 0 1 {name=l58 sig_type=std_logic lab=vss}
+N 1120 200 1120 230 {}
+N 1120 230 1120 420 {}
+N 1120 110 1120 170 {}
+N 860 200 860 260 {}
+N 860 260 1060 260 {}
+N 1060 260 1060 200 {}
+N 1060 200 1080 200 {}
+N 80 -30 80 0 {}
+N 80 0 1120 0 {}
+N 1120 0 1120 50 {}
+N 1120 0 1200 0 {}
+N 40 -320 80 -320 {}
+N 80 -320 320 -320 {}
+N 320 -320 680 -320 {}
+N 680 -320 920 -320 {}
+N 920 -320 1160 -320 {}
+N 40 420 520 420 {}
+N 520 420 920 420 {}
+N 920 420 1120 420 {}
+N 1120 420 1160 420 {}
