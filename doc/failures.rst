@@ -103,3 +103,48 @@ At ss, 1.62 V, -20 C and 80 uA the gm of OTA1 rose only 12% from code
 35 to code 63 and one step was -0.31% (signoff sim, dac, schematic). The
 tail current reaches 1.53 Ib, 122 uA, and the tail cascode and input pair
 run out of headroom under vref. Open (signoff/pending).
+
+10 Integrator reference off by up to 21% over corners
+=====================================================
+
+The Ib/50 reference into the integrator came from a ten-finger diode
+(W = 10 um, nf = 10, L = 2 um) and a one-finger copy of the same finger
+size. At a drain voltage matched to the diode the copy carried 0.79 of
+its nominal share at ss, 1.62 V, -20 C and 80 uA, and 1.04 at ff, 1.98 V,
+85 C and 20 uA (DC runs of the mirror alone). The kit's multi-finger model
+does not scale with nf, so a finger ratio is not a current ratio. Fix: the
+integrator compares 0.5 M with Ib/10, taken from a diode of two
+single-finger units and a copy of one unit. The reference then reads 0.94
+to 1.02 of nominal over corners and Ib in the agc block bench.
+
+11 Damping lost for 20 ns at an Ib step
+=======================================
+
+With the Ib/10 offset of the proportional path sunk from vdamp by an NMOS
+on the iagc diode, and the source that it cancels fed through a long PMOS
+mirror, the sink followed an Ib step in a few nanoseconds and the source
+in about 25 ns. The damping tails fell to zero in between, and the
+amplitude grew by 2.2 times within two cycles of a step from 40 to 80 uA
+(tt, agc block bench). Fix: vdamp carries no Ib-scaled sink. A fixed
+PMOS source of 1.5 Ib/10 and the proportional current feed it, and the
+integral transconductor takes current away from it.
+
+12 PMOS diodes on the detector outputs below 0.6 V
+==================================================
+
+A W = 2 um, L = 0.5 um PMOS diode carrying 4 uA sits at 0.43 V at ss,
+1.62 V, -20 C, below the 0.6 V that the detector outputs need. The
+threshold of the kit's pfet drops at short length. Fix: the imax diode is
+W = 2 um, L = 0.2 um, and the integrator node on imaxm is held by an NMOS
+gate and its degeneration, at 0.6 V or more.
+
+13 Integral zero too close to the crossover
+===========================================
+
+Moving the integrator from 0.1 M to 0.5 M raised its gain five times,
+and with CA at 1 pF and a 10 kOhm degeneration the amplitude overshot
+its final value by 27% of a 20 to 40 uA step in the agc block bench, and
+by 24 to 26% of the step on the whole circuit (tt, signoff sim step).
+The loop's response to a 10% cut of the regulated level overshot by 19%
+at 40 uA. Fix: CA of 1.8 pF and 15 kOhm, which brought the overshoot
+of the 20 uA step to 5% in the block bench.

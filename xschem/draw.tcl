@@ -204,18 +204,17 @@ proc draw::agc {path} {
     wire XMG3.G {180 -280} {380 -280} {780 -280} {980 -280}
     wire XMG4.G {780 -280}
 
-    # preset: vcl where XMGT carries 1.75 Ib/10
-    mos p XMCP 400 -220 28 2 1 "1.75 Ib/10: damping near Ib/13 at the release"
+    # preset: vcl from an undegenerated replica of XMGT at 3.4 Ib/10
+    # XRD then cuts XMGT's share more at high Ib, so the preset damping grows
+    # faster than Ib, as the damping needed does (near Ib/16 at 20 uA and
+    # Ib/8 at 80 uA).
+    mos p XMCP 400 -220 54 2 3 "3.4 Ib/10 into the replica"
     rail XMCP $vdd
     wire XMCP.G {380 -280}
-    mos n XMC1 400 120 2 2 1 "replica of XMGT"
-    label XMC1.B vss right
+    mos n XMC1 400 120 2 2 1 "replica of XMGT, no degeneration"
+    rail XMC1 $vss
     wire XMC1.G {380 60} {420 60} XMC1.D
     wire XMCP.D {420 -120} {420 60}
-    res XRC 420 240 10 "replica of XRD"
-    wire XMC1.S XRC.P
-    wire XRC.M {420 420}
-    label XRC.B vss
 
     # hold switch: CA to vcl while run is low
     mos p XMC4 600 -60 1 0.15 1 "hold switch"
@@ -231,7 +230,7 @@ proc draw::agc {path} {
 
     # integrator on imaxm: Ib/10 in, 0.5 M out
     wire XMG4.D {820 -140} {820 0} {820 100} {820 210}
-    cap XCA 820 240 22 22 "CA, 1 pF: integral zero near 1 MHz"
+    cap XCA 820 240 30 30 "CA, 1.8 pF: integral zero below 1/4 of the crossover"
     wire XCA.c1 {820 420}
     wire {740 -140} {820 -140}
     port ipin {740 -140} imaxm
@@ -243,7 +242,7 @@ proc draw::agc {path} {
     mos n XMGT 1000 100 2 2 1 "integral transconductor, CA at 0.6 V or more"
     label XMGT.B vss right
     wire {820 100} XMGT.G
-    res XRD 1020 220 10 "degeneration, about 10 kOhm"
+    res XRD 1020 220 15 "degeneration, about 15 kOhm"
     wire XMGT.S XRD.P
     wire XRD.M {1020 420}
     label XRD.B vss

@@ -85,8 +85,10 @@ let win = 40n
 let nwin = 92
 foreach ibs 20u 40u 80u
   alterparam ib = $ibs
+  let kst = 2
   if $ibs = 80u
     alterparam kstep = 1
+    let kst = 1
   end
   reset
   tran 50p 3.68u 0 50p
@@ -112,7 +114,7 @@ foreach ibs 20u 40u 80u
   let i2b = mean(env[87,91])
   let i2 = (i2a + i2b) / 2
   let ipk_ratio = i1 / (0.222 * ibv)
-  let ipk_ratio_2ib = i2 / (0.444 * ibv)
+  let ipk_ratio_2ib = i2 / (0.222 * kst * ibv)
   let flat_pct = 100 * abs(i1b - i1a) / i1
   let flat_2ib_pct = 100 * abs(i2b - i2a) / i2
 
@@ -151,7 +153,7 @@ foreach ibs 20u 40u 80u
   meas tran probe1 max i(vpout) from=1.68u to=2.08u
   meas tran probe2 max i(vpout) from=3.28u to=3.68u
   let tail_ib = -tail1 / ibv
-  let tail_2ib = -tail2 / (2 * ibv)
+  let tail_2ib = -tail2 / (kst * ibv)
   let probe_tail = max(abs(probe1 / tail1), abs(probe2 / tail2))
   meas tran mean_max avg v(mdl) from=1.68u to=2.08u
   let ref_ratio = 0.5e-4 * mean_max / (ibv / 10)
@@ -198,43 +200,45 @@ foreach ibs 20u 40u 80u
   end
 end
 
-* step response of the loop: the regulated level cut by 10% at 1.08 us, 40 uA
-alterparam ib = 40u
+* step response of the loop: the regulated level cut by 10% at 1.08 us
 alterparam kstep = 1
 alterparam probe = 1
-reset
-tran 50p 2.08u 0 50p
-let env = vector(52)
-let k = 0
-while k < 52
-  let ta = k * win
-  let tb = ta + win
-  meas tran pk max i(vo1) from=$&ta to=$&tb
-  let env[k] = pk
-  let k = k + 1
-end
-let before = mean(env[17,26])
-let after = mean(env[42,51])
-let low = before
-let last = 1.08u
-let k = 27
-while k < 52
-  if env[k] < low
-    let low = env[k]
+foreach ibs 20u 40u 80u
+  alterparam ib = $ibs
+  reset
+  tran 50p 2.08u 0 50p
+  let env = vector(52)
+  let k = 0
+  while k < 52
+    let ta = k * win
+    let tb = ta + win
+    meas tran pk max i(vo1) from=$&ta to=$&tb
+    let env[k] = pk
+    let k = k + 1
   end
-  if abs(env[k] - after) > 0.02 * after
-    let last = (k + 1) * win
+  let before = mean(env[17,26])
+  let after = mean(env[42,51])
+  let low = before
+  let last = 1.08u
+  let k = 27
+  while k < 52
+    if env[k] < low
+      let low = env[k]
+    end
+    if abs(env[k] - after) > 0.02 * after
+      let last = (k + 1) * win
+    end
+    let k = k + 1
   end
-  let k = k + 1
-end
-let cut_pct = 100 * (before - after) / before
-let cut_overshoot_pct = 100 * (after - low) / (before - after)
-let cut_settle_us = (last - 1.08u) * 1e6
-echo "cut_pct = $&cut_pct"
-echo "cut_overshoot_pct = $&cut_overshoot_pct"
-echo "cut_settle_us = $&cut_settle_us"
-if cut_overshoot_pct > 15
-  echo "FAIL cut_overshoot_pct"
+  let cut_pct = 100 * (before - after) / before
+  let cut_overshoot_pct = 100 * (after - low) / (before - after)
+  let cut_settle_us = (last - 1.08u) * 1e6
+  echo "cut_pct_$ibs = $&cut_pct"
+  echo "cut_overshoot_pct_$ibs = $&cut_overshoot_pct"
+  echo "cut_settle_us_$ibs = $&cut_settle_us"
+  if cut_overshoot_pct > 15
+    echo "FAIL cut_overshoot_pct_$ibs"
+  end
 end
 .endc
 .end
