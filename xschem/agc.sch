@@ -99,12 +99,12 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=XMC4 W=1 L=0.15 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {hold switch} 650 -70 0 0 0.2 0.2 {}
+T {hold switch, minimum size} 650 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=XMC3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {hold switch} 650 50 0 0 0.2 0.2 {}
+T {hold switch, minimum size} 650 50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l5 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 580 60 0 0 {name=l6 sig_type=std_logic lab=runb}
 C {devices/lab_pin.sym} 620 -60 0 1 {name=l7 sig_type=std_logic lab=vdd}
@@ -192,22 +192,22 @@ C {sky130_fd_pr/pfet_01v8.sym} 1900 -100 0 0 {name=XMI1 W=1 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {} 1950 -110 0 0 0.2 0.2 {}
+T {pd inverter, minimum size} 1950 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 60 0 0 {name=XMI2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pd inverter} 1950 50 0 0 0.2 0.2 {}
+T {half the PMOS width} 1950 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=XMI3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {} 2250 -110 0 0 0.2 0.2 {}
+T {run inverter, minimum size} 2250 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 60 0 0 {name=XMI4 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {run inverter} 2250 50 0 0 0.2 0.2 {}
+T {half the PMOS width} 2250 50 0 0 0.2 0.2 {}
 N 1880 -100 1880 -20 {}
 N 1880 -20 1880 60 {}
 N 1920 -70 1920 -20 {}
@@ -234,7 +234,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1900 320 0 0 {name=XMS1 W=1 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {power-down} 1950 310 0 0 0.2 0.2 {}
+T {power-down, minimum size} 1950 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1920 290 0 1 {name=l24 sig_type=std_logic lab=iagc}
 C {devices/lab_pin.sym} 1880 320 0 0 {name=l25 sig_type=std_logic lab=pd}
 N 1920 320 1920 350 {}
@@ -243,7 +243,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2200 320 0 0 {name=XMS2 W=1 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {power-down} 2250 310 0 0 0.2 0.2 {}
+T {power-down, minimum size} 2250 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 290 0 1 {name=l27 sig_type=std_logic lab=vdamp}
 C {devices/lab_pin.sym} 2180 320 0 0 {name=l28 sig_type=std_logic lab=pd}
 N 2220 320 2220 350 {}
@@ -252,7 +252,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1900 -220 0 0 {name=XMS3 W=1 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {power-down} 1950 -230 0 0 0.2 0.2 {}
+T {power-down, minimum size} 1950 -230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1920 -190 0 1 {name=l30 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 1880 -220 0 0 {name=l31 sig_type=std_logic lab=pdb}
 N 1920 -220 1920 -250 {}
@@ -261,7 +261,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2200 -220 0 0 {name=XMS5 W=1 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {power-down} 2250 -230 0 0 0.2 0.2 {}
+T {power-down, minimum size} 2250 -230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 -190 0 1 {name=l33 sig_type=std_logic lab=imax}
 C {devices/lab_pin.sym} 2180 -220 0 0 {name=l34 sig_type=std_logic lab=pdb}
 N 2220 -220 2220 -250 {}

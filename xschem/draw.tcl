@@ -217,8 +217,8 @@ proc draw::agc {path} {
     wire XMCP.D {420 -120} {420 60}
 
     # hold switch: CA to vcl while run is low
-    mos p XMC4 600 -60 1 0.15 1 "hold switch"
-    mos n XMC3 600 60 1 0.15 1 "hold switch"
+    mos p XMC4 600 -60 1 0.15 1 "hold switch, minimum size"
+    mos n XMC3 600 60 1 0.15 1 "hold switch, minimum size"
     label XMC4.G run
     label XMC3.G runb
     label XMC4.B vdd right
@@ -273,8 +273,8 @@ proc draw::agc {path} {
 
     # run and pd inverters
     foreach {name x in out} {I1 1900 pd pdb I3 2200 run runb} {
-        mos p XM${name} $x -100 1 0.15 1 ""
-        mos n XM[string map {1 2 3 4} $name] $x 60 0.5 0.15 1 "$in inverter"
+        mos p XM${name} $x -100 1 0.15 1 "$in inverter, minimum size"
+        mos n XM[string map {1 2 3 4} $name] $x 60 0.5 0.15 1 "half the PMOS width"
     }
     foreach {p n x in out} {XMI1 XMI2 1900 pd pdb XMI3 XMI4 2200 run runb} {
         wire $p.G [list [expr {$x - 20}] -20] $n.G
@@ -297,7 +297,7 @@ proc draw::agc {path} {
         p XMS5 2200 imax  pdb
     } {
         set y [expr {$type eq "n" ? 320 : -220}]
-        mos $type $name $x $y 1 0.15 1 "power-down"
+        mos $type $name $x $y 1 0.15 1 "power-down, minimum size"
         label $name.D $net right
         label $name.G $gate
         wire $name.B $name.S
@@ -360,7 +360,7 @@ proc draw::ota_damp {path} {
 
     # side 1 copy to out
     mos p XMP1O 100 -200 2 0.15 1 "copy of side 1" 1
-    mos p XMQ1O 100 -60 2 0.15 1 "" 1
+    mos p XMQ1O 100 -60 2 0.15 1 "as XMQ1" 1
     rail XMP1O $vdd
     wire XMP1O.D XMQ1O.S
     label XMQ1O.G vcp right
@@ -369,7 +369,7 @@ proc draw::ota_damp {path} {
 
     # side 2 copy, turned by the NMOS mirror
     mos p XMP2N 900 -200 2 0.15 1 "copy of side 2"
-    mos p XMQ2N 900 -60 2 0.15 1 ""
+    mos p XMQ2N 900 -60 2 0.15 1 "as XMQ2"
     rail XMP2N $vdd
     wire XMP2N.D XMQ2N.S
     label XMQ2N.G vcp
@@ -383,7 +383,7 @@ proc draw::ota_damp {path} {
     wire XMQ2N.D {920 10} XMK2.D
     wire XMK2.S XMN2.D
     wire {920 10} {860 10} {860 200} XMN2.G
-    mos n XMK2O 1100 80 1 0.15 1 ""
+    mos n XMK2O 1100 80 1 0.15 1 "as XMK2"
     mos n XMN2O 1100 200 1 0.15 1 "mirror output"
     label XMK2O.G vcn
     label XMK2O.B vss right
