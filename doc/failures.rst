@@ -14,7 +14,7 @@ those names internally, so the deck's values shadowed them. Fix: no deck or
 block defines ``wn`` or ``ln``.
 
 2 Output copy of the MAX detector read 11% low
-===============================================
+==============================================
 
 With the input devices at L = 1 um, the winner carried 8.88 uA with its
 drain at 1.29 V while the output copy, cascoded to 0.29 V, gave 7.95 uA
@@ -58,7 +58,7 @@ schematic). Open: the detector has to be made faster, so that its reading
 no longer moves with frequency (see signoff/pending).
 
 6 Oscillation stops at the fast corner and in mismatch samples
-===============================================================
+==============================================================
 
 At ff, 1.98 V, 85 C the oscillation dies after release at 20, 40 and 80 uA,
 and 9 of 16 mismatch samples at tt stop at 50 MHz (sign-off run, wake,
@@ -107,7 +107,8 @@ L = 1 um (Vdsat 0.08 V at 120 uA, drain at 0.23 V) and the same device
 in the DAC's tail copy. The span up is now 36.5% there.
 
 10 Copy offset from fixed cascode gates
-========================================
+=======================================
+
 
 With the mirrors at L = 0.3 um and their cascode gates on the shared vcn
 and vcp, a copy held at 0.5 V or at vdd - 0.4 V carried up to 10% of Ib
@@ -139,7 +140,7 @@ W = 8 um, L = 0.15 um give 7 to 9 degrees, but the copy DC at vdd - 0.4 V
 then reaches 1.4% of Ib at ff, 1.98 V, 85 C. Open (signoff/pending).
 
 13 Amplitude not regulated with the slower OTA
-===============================================
+==============================================
 
 With the ota_main of 10 to 14 degrees of excess phase, the wake bench
 settles at 2.7 to 4.4 times 0.222 Ib at tt and 2.9 to 3.9 times at
@@ -148,3 +149,50 @@ ss_cold (signoff sim, wake, schematic). At tt and 80 uA vdamp climbs to
 OTA4 at their bound cannot cancel the negative damping that the excess
 phase adds (about tan 13 degrees, 0.23 of gm1). Open: the damping range
 of OTA3 and OTA4 must grow about threefold, or the OTA must get faster.
+=======
+run out of headroom under vref. Open (signoff/pending).
+
+14 Integrator reference off by up to 21% over corners
+=====================================================
+
+The Ib/50 reference into the integrator came from a ten-finger diode
+(W = 10 um, nf = 10, L = 2 um) and a one-finger copy of the same finger
+size. At a drain voltage matched to the diode the copy carried 0.79 of
+its nominal share at ss, 1.62 V, -20 C and 80 uA, and 1.04 at ff, 1.98 V,
+85 C and 20 uA (DC runs of the mirror alone). The kit's multi-finger model
+does not scale with nf, so a finger ratio is not a current ratio. Fix: the
+integrator compares 0.5 M with Ib/10, taken from a diode of two
+single-finger units and a copy of one unit. The reference then reads 0.94
+to 1.02 of nominal over corners and Ib in the agc block bench.
+
+15 Damping lost for 20 ns at an Ib step
+=======================================
+
+With the Ib/10 offset of the proportional path sunk from vdamp by an NMOS
+on the iagc diode, and the source that it cancels fed through a long PMOS
+mirror, the sink followed an Ib step in a few nanoseconds and the source
+in about 25 ns. The damping tails fell to zero in between, and the
+amplitude grew by 2.2 times within two cycles of a step from 40 to 80 uA
+(tt, agc block bench). Fix: vdamp carries no Ib-scaled sink. A fixed
+PMOS source of 1.5 Ib/10 and the proportional current feed it, and the
+integral transconductor takes current away from it.
+
+16 PMOS diodes on the detector outputs below 0.6 V
+==================================================
+
+A W = 2 um, L = 0.5 um PMOS diode carrying 4 uA sits at 0.43 V at ss,
+1.62 V, -20 C, below the 0.6 V that the detector outputs need. The
+threshold of the kit's pfet drops at short length. Fix: the imax diode is
+W = 2 um, L = 0.2 um, and the integrator node on imaxm is held by an NMOS
+gate and its degeneration, at 0.6 V or more.
+
+17 Integral zero too close to the crossover
+===========================================
+
+Moving the integrator from 0.1 M to 0.5 M raised its gain five times,
+and with CA at 1 pF and a 10 kOhm degeneration the amplitude overshot
+its final value by 27% of a 20 to 40 uA step in the agc block bench, and
+by 24 to 26% of the step on the whole circuit (tt, signoff sim step).
+The loop's response to a 10% cut of the regulated level overshot by 19%
+at 40 uA. Fix: CA of 1.8 pF and 15 kOhm, which brought the overshoot
+of the 20 uA step to 5% in the block bench.
