@@ -196,3 +196,18 @@ by 24 to 26% of the step on the whole circuit (tt, signoff sim step).
 The loop's response to a 10% cut of the regulated level overshot by 19%
 at 40 uA. Fix: CA of 1.8 pF and 15 kOhm, which brought the overshoot
 of the 20 uA step to 5% in the block bench.
+
+18 Finger ratios off by up to 17% at the ss and ff corners
+==========================================================
+
+A trial MAX detector set its output ratios 0.1 and 0.5 by finger count
+(1 and 5 fingers against a 10-finger diode, W = 1 um, L = 0.5 um a
+finger). At tt the outputs agreed within 0.1%, but at ss, -20 C they read
+0.85 and 0.95 of nominal and at ff, 85 C 1.20 and 1.09 (DC, ideal
+inputs). A DC run of single devices shows that with the same finger a
+5-finger device carries 1.15 times five single fingers at ss and 0.91
+times at ff, and a 10-finger device 1.17 and 0.90 times, so the kit's
+corner shift depends on the size of the instance. Fix: a ratio that must
+hold over corners is built from equal instances. The bias outputs and the
+trim DAC still use finger ratios and are judged by their own benches at
+every corner (startup, dac).
