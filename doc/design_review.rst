@@ -125,3 +125,107 @@ whether that run has been made on the first cut.
        10 MHz.
      - pdn bench; sequencer idle check (0.23 uA at ff, 1.98 V, 85 C)
      - yes
+
+2 Review of the first cut
+=========================
+
+The first cut was read against the specification with the waveforms of
+its wake bench at tt. Its ten findings are numbered as in that review.
+Each row gives the failing case, its severity, the fix that the design
+now carries, the test or run that covers it, and whether that run has
+been made on the current design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - 11
+     - Settling judged against a final value that is still moving: at tt,
+       80 uA the amplitude fell with a 1.33 us time constant and entered
+       its band 2.9 us after en while the bench printed 1.88 us.
+     - critical
+     - A final window counts only if its two halves differ by less than a
+       fifth of the band (wake and step over 1 us, 0.6 us before the
+       step, the trim search over its window); a cycle longer than 1.5
+       periods counts as out of band; the step comes at 1.2 us.
+     - tests flat-1 to flat-5, settling-4, wake-8, step-7, step-8, quad-8,
+       power-3, tune fail-8; wake and step at every corner
+     - yes
+   * - 12
+     - AGC integral path five times too weak and preset fitted to 40 uA,
+       so a 0.7 to 1.3 us tail follows every release and step.
+     - critical
+     - PI loop with the integrator on imaxm (1.8 pF, 15 kOhm degenerated
+       transconductor), proportional path 0.5 M into vdamp, reference
+       Ib/10 from equal units, preset that grows faster than Ib.
+     - agc block bench (make agc-check); step and wake at every corner
+     - yes
+   * - 13
+     - The detector reads a signal at zero amplitude through pull-ups on
+       vdd, which kills the oscillation at ff and in 9 of 16 samples.
+     - critical
+     - Regulator gate kept below vdd by level-shifting the input nodes one
+       PMOS follower below the common node.
+     - maxdet bench (row maxdet_zero); quad with 16 samples
+     - yes, maxdet_zero missed (doc/attempts/maxdet.rst)
+   * - 14
+     - The detector reads 0.41 of the true maximum and a fitted output
+       ratio hides it at one point.
+     - critical
+     - Output ratios 0.1 and 0.5 with no fitted factor.
+     - maxdet bench at 50 and 100 MHz, 4.4 and 18 uA (row maxdet_mean)
+     - yes, missed off the operating cases (doc/attempts/maxdet.rst)
+   * - 15
+     - OTA tail and copies out of headroom at ss, 1.62 V, -20 C, 80 uA,
+       code 63.
+     - major
+     - One tail device of W = 120 um, L = 1 um in the OTA and in the DAC's
+       replica; PMOS mirrors W = 12 um, L = 0.3 um; cascode gates biased
+       inside ota_main from a leg of the tail.
+     - dac bench at every corner; ota bench (copy DC at 0.5 V, vref and
+       vdd - 0.4 V)
+     - yes
+   * - 16
+     - Quadrature and power taken at an unchecked frequency, in an
+       unsettled window, with the sign of the error folded.
+     - major
+     - quad and power fail a run more than 5% from 50 or 100 MHz or with
+       an amplitude that is not flat; the error is taken against out_q
+       leading out_i, so swapped outputs read 180 degrees.
+     - tests quad-6, quad-7, quad-8, power-1 to power-4, quadrature-1 to
+       quadrature-3
+     - yes
+   * - 17
+     - Trim search reads the frequency before it settles.
+     - major
+     - The search's window must pass the flatness test, and the chosen
+       code must lie within 5% of 70.7 MHz.
+     - tests fail-7, fail-8 of tune.test; tune at every corner
+     - yes
+   * - 18
+     - function_tt met by a one-point calibration.
+     - major
+     - The fitted output factor is gone (finding 14); wake runs at 20, 40
+       and 80 uA at every corner.
+     - wake bench
+     - yes
+   * - 19
+     - Start-up and stability of the bias block and the DAC not shown.
+     - minor
+     - startup bench: bias and DAC from power-down with every block that
+       they feed, then a charge step on vref, vcn and vcp in turn; rows
+       bias_settle and bias_ringing.
+     - startup bench at every corner and at the five crossings
+     - yes
+   * - 20
+     - Wire loads on ten nets only.
+     - minor
+     - Estimated loads on every net between blocks in borquad_analog.
+     - reading the netlist
+     - yes
