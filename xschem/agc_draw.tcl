@@ -201,14 +201,14 @@ proc draw::agc {path} {
     wire XMG1A.G {-220 380} {-20 380}
     wire XMG1B.G {-20 380} {180 380}
     wire XMG2.G {180 380}
-    wire XMG3.G {180 -280} {380 -280} {780 -280} {980 -280}
+    wire XMG3.G {180 -280} {380 -280} {780 -280} {940 -280}
     wire XMG4.G {780 -280}
 
-    # preset: vcl from an undegenerated replica of XMGT at 3.4 Ib/10
+    # preset: vcl from an undegenerated replica of XMGT at 2.2 Ib/10
     # XRD then cuts XMGT's share more at high Ib, so the preset damping grows
-    # faster than Ib, as the damping needed does (near Ib/16 at 20 uA and
-    # Ib/8 at 80 uA).
-    mos p XMCP 400 -220 54 2 3 "3.4 Ib/10 into the replica"
+    # faster than Ib, as the damping needed does (tails near 0.22 Ib at 20 uA
+    # and 0.33 Ib at 80 uA).
+    mos p XMCP 400 -220 35 2 1 "2.2 Ib/10 into the replica"
     rail XMCP $vdd
     wire XMCP.G {380 -280}
     mos n XMC1 400 120 2 2 1 "replica of XMGT, no degeneration"
@@ -230,15 +230,36 @@ proc draw::agc {path} {
 
     # integrator on imaxm: Ib/10 in, 0.5 M out
     wire XMG4.D {820 -140} {820 0} {820 100} {820 210}
-    cap XCA 820 240 30 30 "CA, 1.8 pF: integral zero below 1/4 of the crossover"
+    cap XCA 820 240 52 52 "CA, 5.4 pF: integral zero near 1/4 of the crossover"
     wire XCA.c1 {820 420}
     wire {740 -140} {820 -140}
     port ipin {740 -140} imaxm
 
     # transconductor: a rising CA voltage takes current from the tails
-    mos p XMK 1000 -220 24 2 1 "bound, 1.5 Ib/10 into vdamp"
+    # Half of the bound source follows Ib through a low-pass of about 0.15 us,
+    # so that an Ib step adds about the damping that the new Ib needs rather
+    # than twice that. The low-pass is shorted while run is low.
+    mos p XMK 1000 -220 18 2 1 "slow half of the bound, 1.125 Ib/10"
     rail XMK $vdd
-    wire XMK.G {980 -280}
+    mos p XMKD 1100 -220 18 2 1 "fast half of the bound, 1.125 Ib/10"
+    rail XMKD $vdd
+    label XMKD.G pa
+    label XMKD.D vdamp right
+    res XRK 940 -210 450 "with the XMK gate, about 0.15 us"
+    wire XRK.P {940 -280}
+    wire XRK.M {940 -180} {970 -180} {970 -220} XMK.G
+    label XRK.B vss
+    mos p XMKS 1100 -420 1 0.15 1 "filter bypass, minimum size"
+    mos n XMKN 1300 -420 1 0.15 1 "filter bypass, minimum size"
+    label XMKS.G run
+    label XMKN.G runb
+    label XMKS.B vdd right
+    label XMKN.B vss right
+    label XMKS.S pa right
+    label XMKS.D gk right
+    label XMKN.D pa right
+    label XMKN.S gk right
+    label {970 -180} gk right
     mos n XMGT 1000 100 2 2 1 "integral transconductor, CA at 0.6 V or more"
     label XMGT.B vss right
     wire {820 100} XMGT.G
@@ -248,11 +269,11 @@ proc draw::agc {path} {
     label XRD.B vss
     wire XMK.D {1020 -100} XMGT.D
 
-    # damping tail diode, 1:1 with the OTA3 and OTA4 tails
-    mos n XMD2 1200 200 8 0.5 1 "cascode as in ota_damp"
+    # damping tail diode, 1:3 with the OTA3 and OTA4 tails
+    mos n XMD2 1200 200 8 0.5 1 "cascode, a third of the ota_damp cascode"
     port ipin XMD2.G vcn
     label XMD2.B vss right
-    mos n XMD1 1200 320 5 1 1 "tail diode as in ota_damp"
+    mos n XMD1 1200 320 5 1 1 "tail diode, a third of the ota_damp tail"
     rail XMD1 $vss
     wire XMD2.S XMD1.D
     wire XMD1.G {1140 320} {1140 -100}
@@ -260,8 +281,8 @@ proc draw::agc {path} {
     wire {1020 -100} {1140 -100} {1220 -100} {1420 -100} {1500 -100}
     port opin {1500 -100} vdamp right
 
-    # proportional path: 0.5 M into vdamp
-    mos p XMX2 1400 -220 10 0.2 5 "five times XMX1"
+    # proportional path: M/6 into vdamp
+    mos p XMX2 1400 -220 3.3 0.2 1 "5/3 of XMX1, a third of the gain for 3:1 tails"
     rail XMX2 $vdd
     wire XMX2.D {1420 -100}
     mos p XMX1 1600 -220 2 0.2 1 "imax diode, short: imax above 0.6 V at ss"
@@ -321,18 +342,18 @@ proc draw::ota_damp {path} {
     port iopin {-40 420} vss
 
     # pair and tail
-    mos n XM1 300 80 1 1 1 "pair: peak current below a fifth of the tail at 26 mV"
-    mos n XM2 700 80 1 1 1 "as XM1" 1
+    mos n XM1 300 80 3 1 1 "pair: peak current below a fifth of the tail at 26 mV"
+    mos n XM2 700 80 3 1 1 "as XM1" 1
     label XM1.B vss right
     label XM2.B vss
     wire {200 80} XM1.G
     port ipin {200 80} inp
     wire XM2.G {800 80}
     port ipin {800 80} inn right
-    mos n XMT2 500 200 8 0.5 1 "cascode, as in agc"
+    mos n XMT2 500 200 24 0.5 1 "cascode, three times the agc one"
     port ipin XMT2.G vcn
     label XMT2.B vss right
-    mos n XMT1 500 320 5 1 1 "tail, 1:1 with the agc diode"
+    mos n XMT1 500 320 15 1 1 "tail, 3:1 with the agc diode for gm3 up to 0.3 gm1"
     rail XMT1 $vss
     wire {440 320} XMT1.G
     port ipin {440 320} vdamp
@@ -341,10 +362,10 @@ proc draw::ota_damp {path} {
     wire XMT2.S XMT1.D
 
     # cascoded loads
-    mos p XMP1 300 -200 2 0.15 1 "load"
-    mos p XMQ1 300 -60 2 0.15 1 "load cascode"
-    mos p XMP2 700 -200 2 0.15 1 "load" 1
-    mos p XMQ2 700 -60 2 0.15 1 "load cascode" 1
+    mos p XMP1 300 -200 6 0.15 1 "load, scaled with the tail"
+    mos p XMQ1 300 -60 6 0.15 1 "load cascode"
+    mos p XMP2 700 -200 6 0.15 1 "as XMP1" 1
+    mos p XMQ2 700 -60 6 0.15 1 "as XMQ1" 1
     foreach side {1 2} {
         rail XMP$side $vdd
         wire XMP$side.D XMQ$side.S
@@ -359,8 +380,8 @@ proc draw::ota_damp {path} {
     wire {680 20} {760 20} {760 -200} XMP2.G
 
     # side 1 copy to out
-    mos p XMP1O 100 -200 2 0.15 1 "copy of side 1" 1
-    mos p XMQ1O 100 -60 2 0.15 1 "as XMQ1" 1
+    mos p XMP1O 100 -200 6 0.15 1 "copy of side 1" 1
+    mos p XMQ1O 100 -60 6 0.15 1 "as XMQ1" 1
     rail XMP1O $vdd
     wire XMP1O.D XMQ1O.S
     label XMQ1O.G vcp right
@@ -368,23 +389,23 @@ proc draw::ota_damp {path} {
     wire {240 -200} XMP1O.G
 
     # side 2 copy, turned by the NMOS mirror
-    mos p XMP2N 900 -200 2 0.15 1 "copy of side 2"
-    mos p XMQ2N 900 -60 2 0.15 1 "as XMQ2"
+    mos p XMP2N 900 -200 6 0.15 1 "copy of side 2"
+    mos p XMQ2N 900 -60 6 0.15 1 "as XMQ2"
     rail XMP2N $vdd
     wire XMP2N.D XMQ2N.S
     label XMQ2N.G vcp
     label XMQ2N.B vdd right
     wire {760 -200} XMP2N.G
-    mos n XMK2 900 80 1 0.15 1 "mirror cascode"
-    mos n XMN2 900 200 1 0.15 1 "mirror"
+    mos n XMK2 900 80 3 0.15 1 "mirror cascode"
+    mos n XMN2 900 200 3 0.15 1 "mirror"
     label XMK2.G vcn
     label XMK2.B vss right
     rail XMN2 $vss
     wire XMQ2N.D {920 10} XMK2.D
     wire XMK2.S XMN2.D
     wire {920 10} {860 10} {860 200} XMN2.G
-    mos n XMK2O 1100 80 1 0.15 1 "as XMK2"
-    mos n XMN2O 1100 200 1 0.15 1 "mirror output"
+    mos n XMK2O 1100 80 3 0.15 1 "as XMK2"
+    mos n XMN2O 1100 200 3 0.15 1 "mirror output"
     label XMK2O.G vcn
     label XMK2O.B vss right
     rail XMN2O $vss

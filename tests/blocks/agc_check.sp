@@ -22,8 +22,8 @@ Vpd      pd       0       0
 Vrun     run      0       pwl(0 0 80n 0 80.5n {vsup})
 Vib      ibn      0       pwl(0 {ib} 2.08u {ib} 2.09u {kstep * ib})
 Btd      vdd      vtail   I = 0.99 * v(ibn)
-XTDA     tb       vtail   0       0       sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8
-+ ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 mult=1 m=1
+XTDA     tb       vtail   0       0       sky130_fd_pr__nfet_01v8 L=1 W=120 nf=12
++ ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00242 nrs=0.00242 mult=1 m=1
 XTDB     vtail    vcn     tb      0       sky130_fd_pr__nfet_01v8 L=0.5 W=64 nf=8
 + ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.00453 nrs=0.00453 mult=1 m=1
 Bn1      vdd      vcn     I = v(ibn) / 2
@@ -74,8 +74,8 @@ Xagc     imax imaxm iagc run vdamp vcn pd vdd 0 agc
 * ============================================================================
 Xprobe   vref v1 pout vdamp vcn vcp vdd 0 ota_damp
 Vpout    pout     0       1.05
-XTR      tr       vdamp   0       0       sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=1 m=1
+XTR      tr       vdamp   0       0       sky130_fd_pr__nfet_01v8 L=1 W=15 nf=1
++ ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193 nrs=0.0193 mult=1 m=1
 Vtr      tr       0       0.4
 
 .control
