@@ -204,11 +204,11 @@ proc draw::agc {path} {
     wire XMG3.G {180 -280} {380 -280} {780 -280} {940 -280}
     wire XMG4.G {780 -280}
 
-    # preset: vcl from an undegenerated replica of XMGT at 2.2 Ib/10
+    # preset: vcl from an undegenerated replica of XMGT at 1.75 Ib/10
     # XRD then cuts XMGT's share more at high Ib, so the preset damping grows
-    # faster than Ib, as the damping needed does (tails near 0.22 Ib at 20 uA
-    # and 0.33 Ib at 80 uA).
-    mos p XMCP 400 -220 35 2 1 "2.2 Ib/10 into the replica"
+    # faster than Ib, as the damping needed does (tails near 0.3 Ib at 20 uA
+    # and 0.4 Ib at 80 uA).
+    mos p XMCP 400 -220 28 2 1 "1.75 Ib/10 into the replica"
     rail XMCP $vdd
     wire XMCP.G {380 -280}
     mos n XMC1 400 120 2 2 1 "replica of XMGT, no degeneration"
@@ -234,6 +234,14 @@ proc draw::agc {path} {
     wire XCA.c1 {820 420}
     wire {740 -140} {820 -140}
     port ipin {740 -140} imaxm
+
+    # The clamp holds CA near the level where XMGT turns off, so a large
+    # amplitude cannot wind the integrator down past it.
+    mos n XMAW 700 120 2 0.5 1 "wind-up clamp from vcn"
+    label XMAW.D vdd
+    label XMAW.G vcn
+    label XMAW.S imaxm
+    label XMAW.B vss
 
     # transconductor: a rising CA voltage takes current from the tails
     # Half of the bound source follows Ib through a low-pass of about 0.15 us,
