@@ -149,8 +149,6 @@ ss_cold (signoff sim, wake, schematic). At tt and 80 uA vdamp climbs to
 OTA4 at their bound cannot cancel the negative damping that the excess
 phase adds (about tan 13 degrees, 0.23 of gm1). Open: the damping range
 of OTA3 and OTA4 must grow about threefold, or the OTA must get faster.
-=======
-run out of headroom under vref. Open (signoff/pending).
 
 14 Integrator reference off by up to 21% over corners
 =====================================================
@@ -196,3 +194,72 @@ by 24 to 26% of the step on the whole circuit (tt, signoff sim step).
 The loop's response to a 10% cut of the regulated level overshot by 19%
 at 40 uA. Fix: CA of 1.8 pF and 15 kOhm, which brought the overshoot
 of the 20 uA step to 5% in the block bench.
+
+18 Damping range too small for the slower OTA
+=============================================
+
+OTA3 and OTA4 and the AGC were sized for the first ota_main, whose excess
+phase was about 4.3 degrees, so the damping that the loop could set ended
+near a third of what the present ota_main needs (gm3 near 0.2 to 0.25 of
+gm1, see 13). The agc block bench also hid the fault, because it drove the
+OTA1 and OTA2 tails from a diode of W = 40 um, nf = 8, left over from the
+earlier tail device. Against the present tail of W = 120 um, nf = 12 the
+core ran at about three times its Ib.
+
+Fix: the OTA3 and OTA4 tails run at three times the current of the agc
+diode (W = 15 um against 5 um, pair and loads three times wider, so gm/Id
+and the peak-to-tail ratio stay as they were). The plant gain of the
+amplitude loop then grows three times, so the proportional mirror drops
+from 5 to 5/3 of the imax diode and CA grows from 1.8 to 5.4 pF, which
+keeps the crossover and the integral zero where they were. The bound
+source grows to 2.25 Ib/10, which bounds the damping tails near 0.78 Ib
+against 0.49 Ib at ss, 1.62 V, -20 C and 80 uA (agc block bench). The
+preset replica runs at a lower current, so that the damping at release
+comes closer to the level that each Ib needs.
+
+An Ib step doubles the bound source at once while the integrator holds
+its current, so a step from 20 to 40 uA first adds about twice the
+damping that 40 uA needs and the oscillation nearly stops (74% overshoot
+on the step bench at tt). Half of the bound source now follows Ib through
+a low-pass of about 0.15 us, which is shorted while run is low. The step
+bench then gave the figures below (signoff sim, step, schematic, before
+the clamp and preset change of the next paragraph).
+
+==============  =============  ==============
+Corner, Ib      Settling (us)  Overshoot (%)
+==============  =============  ==============
+tt, 20 uA       0.44           26.5
+tt, 40 uA       0.38           20.1
+ss_cold, 20 uA  no figure      no figure
+ss_cold, 40 uA  0.39           2.2
+ff_hot, 20 uA   0.33           13.6
+ff_hot, 40 uA   0.38           61.3
+==============  =============  ==============
+
+At 20 uA the whole circuit still bursts to about five times its final
+amplitude after release. The integrator then winds down, the oscillation
+stops, and it restarts only after CA has recharged (about 2 us with
+5.4 pF and Ib/10). An NMOS clamp from vcn now holds CA near the level
+where XMGT turns off, and the preset replica runs at 1.75 Ib/10. The wake
+bench then gave the figures below (signoff sim, wake, schematic). The
+80 uA figures were taken before the clamp and preset change and were not
+repeated.
+
+==============  =========  =========  ==========
+Corner, Ib      ipk_ratio  t_amp_us   t_freq_us
+==============  =========  =========  ==========
+tt, 20 uA       1.06-1.07  2.07       1.84
+ss_cold, 20 uA  no figure  no figure  no figure
+ff_hot, 20 uA   1.04-1.05  1.61       1.54
+tt, 80 uA       1.04-1.05  0.84       0.76
+ss_cold, 80 uA  1.02-1.03  1.16       1.15
+ff_hot, 80 uA   1.03-1.04  0.76       0.65
+==============  =========  =========  ==========
+
+Open: the burst at release at 20 uA, which leaves wake_amp at 2.07 us at
+tt and no settled window at ss_cold (the oscillation restarts near
+2.4 us). A step from 40 to 80 uA at ff needs more damping at once than
+the fast half of the bound source gives, and a step from 20 to 40 uA
+needs less. At ss_cold and 20 uA the step bench releases the core 50 ns
+after the bias and the same burst leaves the state before the step
+unsettled (5.9% between the halves of the window).
