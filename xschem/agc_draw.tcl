@@ -206,8 +206,8 @@ proc draw::agc {path} {
 
     # preset: vcl from an undegenerated replica of XMGT at 1.75 Ib/10
     # XRD then cuts XMGT's share more at high Ib, so the preset damping grows
-    # faster than Ib, as the damping needed does (tails near 0.3 Ib at 20 uA
-    # and 0.4 Ib at 80 uA).
+    # faster than Ib, as the damping needed does (tails near 0.36 Ib at
+    # 20 uA and 0.45 Ib at 80 uA by a DC run of the pair at tt).
     mos p XMCP 400 -220 28 2 1 "1.75 Ib/10 into the replica"
     rail XMCP $vdd
     wire XMCP.G {380 -280}
