@@ -3,7 +3,7 @@ borquad power at 100 MHz
 * power.sp   supply power at 100 MHz, settled, Ib source included
 * ============================================================================
 .include analog.spice
-.param ib=68u
+.param ib=65.6u
 
 iset mirror 0 {ib}
 .csparam power_vdd = {vdd}

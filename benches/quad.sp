@@ -3,7 +3,7 @@ borquad quadrature at 50 and 100 MHz
 * quad.sp   quadrature error of out_i and out_q, one mismatch sample
 * ============================================================================
 .include analog.spice
-.param ib=40u ib50=28.5u ib100=68u
+.param ib=40u ib50=28.8u ib100=65.6u
 
 iset mirror 0 {ib50}
 .csparam quad_ib100 = {ib100}

@@ -34,14 +34,16 @@ xc2d v2 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
 xi1 runb run vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xi2 runb run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* hold level 20 mV below vref at 40 uA; the sink runs only while held
-xh1 hs    vtail vss  vss sky130_fd_pr__nfet_01v8 w=1.7  l=1    nf=1 ad=0.49  as=0.49  pd=3.98 ps=3.98
-xh2 vhold runb  hs   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhr vref  vhold vss sky130_fd_pr__res_high_po w=0.35 l=12 mult=1 m=1
+* hold level 10 mV below vref at 20 uA and 40 mV at 80 uA; the sink runs
+* only while held. The hold impedance stays near 2.5 kOhm, because OTA2
+* drives v2 while held and a higher one lets the held loop swing.
+xh1 hs    vtail vss  vss sky130_fd_pr__nfet_01v8 w=25   l=1    nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58
+xh2 vhold runb  hs   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xhr vref  vhold vss sky130_fd_pr__res_high_po w=0.35 l=2 mult=1 m=1
 
 * v1 to vref and v2 to the hold level while run is low
-xs1 v1 runb vref  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2 v1 run  vref  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3 v2 runb vhold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs4 v2 run  vhold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1 v1 runb vref  vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs2 v1 run  vref  vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs3 v2 runb vhold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs4 v2 run  vhold vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends
