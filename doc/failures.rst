@@ -279,3 +279,18 @@ the fast half of the bound source gives, and a step from 20 to 40 uA
 needs less. At ss_cold and 20 uA the step bench releases the core 50 ns
 after the bias and the same burst leaves the state before the step
 unsettled (5.9% between the halves of the window).
+
+20 Held core runs away before release at 20 uA
+==============================================
+
+The burst of section 19 starts before run rises. At tt, 20 uA the OTA
+tails come up about 0.27 us after the bias enable, and from then on v1
+and v2 drift away from their hold levels with a time constant near 20 ns,
+so that OTA1 is at full output and v1 is 0.1 V from vref when run rises
+0.4 us after the bias enable (signoff sim, wake, with v2, vhold, vdamp,
+CA and vtail saved). The hold switches were 2 um wide and v2 was held
+through 12 kOhm. Lowering the hold impedance to about 2.5 kOhm (6 um
+switches, 2 kOhm to vref, the offset sink scaled with the tail) did not
+change the burst, so the held nodes are driven by more than the hold
+impedance allows for. Open: the cause is not found. It is the first
+thing to look at for wake_amp and agc_settle at 20 uA.
