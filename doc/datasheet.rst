@@ -11,8 +11,9 @@ from 50 to 100 MHz by a bias current Ib of 20 to 80 uA and trimmed by a
 apart. A current-mode AGC holds the peak output current of the
 integrators at 0.222 Ib through a four-phase MAX detector, and a wake-up
 sequencer brings the macro from power-down to a settled output and
-asserts ready. This is a first cut: the figures in section 5 are met at
-the typical corner only, and the open rows are listed in the README.
+asserts ready. The figures in section 5 come from the schematic netlists;
+the core is not drawn yet, and the rows that are still open are listed in
+the README.
 
 2 Pins
 ======
@@ -46,7 +47,8 @@ The macro has the following pins. Digital pins are 1.8 V CMOS levels.
      - gm/C trim code, trim5 the MSB, static
    * - out_i, out_q
      - output
-     - Buffered quadrature sines, about 0.35 V DC, for loads up to 100 fF
+     - Buffered quadrature sines, about 0.35 V DC, for loads up to 100 fF;
+       out_q leads out_i by 90 degrees
    * - ready
      - output
      - High once amplitude and frequency have settled
@@ -57,12 +59,13 @@ The macro has the following pins. Digital pins are 1.8 V CMOS levels.
 With en low the sequencer is cleared, its clock is gated off, every bias
 in the macro is off and the ib pin draws no current. A rising edge of en
 is synchronised to clk. The sequencer then raises the bias enable, waits
-3 clock cycles for the bias and vref to settle, and releases the core and
-the AGC together. Until then C1 is held at vref and C2 20 mV below it
-(at 40 uA), so the oscillation starts from a defined amplitude near the
-regulated one. ready rises 12 clock cycles after the release, 1.63 us
-after en at 10 MHz. A low pulse on en of any length restarts the
-sequence from the beginning.
+4 clock cycles (0.4 us at 10 MHz) for the bias, vref and the OTA tails to
+settle, and releases the core and the AGC together. Until then C1 is held
+at vref and C2 below it by an offset that follows the tail current (about
+10 mV at 20 uA and 40 mV at 80 uA), so the oscillation starts from a
+defined amplitude near the regulated one. ready rises 12 clock cycles
+after the release, 1.73 us after en at 10 MHz. A low pulse on en of any
+length restarts the sequence from the beginning.
 
 The frequency is gm/C of the integrators. It grows as about Ib to the
 power 0.8, from 38 MHz at 20 uA to 114 MHz at 80 uA at the untrimmed
