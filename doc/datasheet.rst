@@ -80,16 +80,17 @@ is at or below 70.7 MHz. Then measure the final code and the next one up,
 and keep the one nearer 70.7 MHz. The code is static and is applied on
 trim0 to trim5 before en rises. The segmented DAC changes gm/C by about
 0.8 to 1.6% per LSB at 20 uA and stays monotonic at tt (dac bench,
-16 mismatch samples, schematic). The tune bench runs this procedure: at
-tt it chooses code 38 and then gives 39.8 MHz at 20 uA and 118 MHz at
-80 uA (sign-off run, schematic).
+16 mismatch samples, schematic). The tune bench runs this procedure and
+reads each frequency from 0.8 to 1.2 us after the release, once that
+window is flat: it then gives 39.3 to 39.5 MHz at 20 uA and 121 to
+124 MHz at 80 uA at the three corners (sign-off run, schematic).
 
 5 Characteristics
 =================
 
-The figures below come from the sign-off run of the first cut on the
-schematic netlists, at the typical corner (tt, 1.8 V, 27 C) unless the
-row says otherwise.
+The figures below come from one sign-off run on the schematic netlists,
+at the typical corner (tt, 1.8 V, 27 C) unless the row says otherwise.
+The limits and the worst figures over the corners are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -98,23 +99,28 @@ row says otherwise.
      - Value
      - Conditions
    * - Peak output current at ready, over 0.222 Ib
-     - 1.05
+     - 1.054 (1.041 at ss_cold, 1.051 at ff_hot)
      - 40 uA
    * - Settled peak output current, over 0.222 Ib
-     - 0.73, 1.00, 0.98
+     - 1.06, 1.05, 1.04
+     - 20, 40, 80 uA
+   * - Frequency at the untrimmed code
+     - 37.1, 67.0, 117.3 MHz
      - 20, 40, 80 uA
    * - Quadrature error at out_i, out_q
-     - 0.35 deg
-     - 40 uA, no mismatch
+     - 0.02 to 0.14 deg
+     - 20 to 80 uA, no mismatch
    * - Enable to amplitude settled within 10%
-     - 0.51, 0.53, 1.88 us
+     - 2.05, 1.11, 0.72 us
      - 20, 40, 80 uA
    * - Power at 100 MHz
-     - 2.09 mW
-     - Ib = 68 uA, Ib included
+     - 2.15 mW
+     - Ib = 65.6 uA, Ib included
    * - Power-down current
-     - 0.36 uA
+     - 0.39 uA
      - ff, 1.98 V, 85 C, clk running, Ib applied
 
-The peak current at the slow and fast corners and the quadrature error
-over mismatch do not yet meet the specification (see the README).
+At 20 uA the core runs away while it is held, so the amplitude settles
+late at tt and not within the record at ss_cold, and the quadrature error
+over 16 mismatch samples reaches 4.0 degrees at 50 MHz. These rows are
+open (see the README).

@@ -26,40 +26,55 @@ releases the core and the AGC together and asserts ready.
 
 ## Results
 
-The first cut oscillates and is regulated at the typical corner, but its
-MAX detector reads differently at the other corners, so most rows are
-still open. The figures below come from the sign-off run of the first cut
-(`make check` on a clean clone, 8 cores), on the schematic netlists.
+The amplitude loop now regulates at every corner: the peak output current
+at ready is 1.04 to 1.05 of 0.222 Ib at 40 uA at tt, ss_cold and ff_hot,
+the trimmed frequency covers 50 to 100 MHz at every corner, and the trim
+DAC, power and power-down rows are met. At 20 uA the held core runs away
+before release, so the wake-up and step rows miss there, and quadrature
+misses over mismatch. The figures below come from one whole sign-off run
+(`make check`, 8 cores) of the design at commit "Trim search reads 0.8 to
+1.2 us; quad records of 2 us", on the schematic netlists; no block is drawn yet.
 Every open row is listed with its reason in signoff/pending.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| function_tt, peak current at ready over 0.222 Ib | 0.85 to 1.15 | 1.05 | tt | met |
-| function | 0.85 to 1.15 | 1.80; no oscillation at ff_hot | ss_cold | open |
-| ipk, settled peak current over 0.222 Ib | 0.85 to 1.15 | 0.73 at tt 20 uA, 1.83 at ss_cold 80 uA | | open |
-| freq_low, trimmed at 20 uA | at most 50 MHz | 40.1 MHz; no figure at ff_hot | ss_cold | open |
-| freq_high, trimmed at 80 uA | at least 100 MHz | 107 MHz; no figure at ff_hot | ss_cold | open |
-| freq_untrimmed (reported) | | -12.1% | ss_cold | |
-| quad_50, quad_100, 16 samples | at most 3 deg | 9 samples stop at 50 MHz; 16.5 deg | tt | open |
-| wake_amp | at most 2 us | 1.88 us | tt 80 uA | open |
-| wake_freq | at most 2 us | 2.09 us | ss_cold 80 uA | open |
-| agc_settle | at most 2 us | 1.01 us | tt 40 uA | open |
-| agc_overshoot | at most 30% | 47.6% | tt 40 uA | open |
-| dac_span_up | at least 30% | 12.2% | ss_cold 80 uA | open |
-| dac_span_down | at least 30% | 33.4% | ss_cold 80 uA | met |
-| dac_step | at most 2% | 1.61% | ff_hot 20 uA | met |
-| dac_monotonic | at least 0% | -0.31% | ss_cold 80 uA | open |
-| dac_step_mc, 16 samples | at most 2% | 1.75% | tt 20 uA | met |
-| dac_monotonic_mc, 16 samples | at least 0% | 0.15% | tt 20 uA | met |
-| power at 100 MHz | at most 3.5 mW | 2.09 mW | tt | met |
-| pdn, clock running, Ib applied | at most 2 uA | 0.36 uA | ff_hot | met |
-| seq_bench, seq_reset | 0 | 0, 0 | Icarus | met |
-| model_freq, seq_setup, seq_hold, seq_route | | not built | | open |
+| Row | Limit | Worst figure | Where | Margin | Status |
+|---|---|---|---|---|---|
+| function_tt, peak current at ready over 0.222 Ib | 0.85 to 1.15 | 1.054 | tt | 0.096 | met |
+| function | 0.85 to 1.15 | 1.054 | tt (1.041 ss_cold, 1.051 ff_hot) | 0.096 | met |
+| ipk, settled peak over 0.222 Ib | 0.85 to 1.15 | 1.067; no figure at ss_cold 20 uA | tt 20 uA | 0.083 | open |
+| freq_low, trimmed at 20 uA | at most 50 MHz | 39.5 MHz | ff_hot | 10.5 MHz | met |
+| freq_high, trimmed at 80 uA | at least 100 MHz | 121.1 MHz | ss_cold | 21.1 MHz | met |
+| freq_untrimmed (reported) | | -8.7% | ss_cold | | |
+| quad_50, 16 samples | at most 3 deg | 4.04 deg; 5 samples without a figure | tt sample 9 | -1.04 deg | open |
+| quad_100, 16 samples | at most 3 deg | 3.27 deg | tt sample 9 | -0.27 deg | open |
+| wake_amp | at most 2 us | 2.05 us; no figure at ss_cold 20 uA | tt 20 uA | -0.05 us | open |
+| wake_freq | at most 2 us | 1.84 us; no figure at ss_cold 20 uA | tt 20 uA | 0.16 us | open |
+| agc_settle | at most 2 us | 0.46 us; no figure at ss_cold and ff_hot 20 uA | tt 20 uA | 1.54 us | open |
+| agc_overshoot | at most 30% | 57.5% | ff_hot 40 uA | -27.5% | open |
+| dac_span_up | at least 30% | 36.5% | ss_cold 80 uA | 6.5% | met |
+| dac_span_down | at least 30% | 35.9% | ss_cold 80 uA | 5.9% | met |
+| dac_step | at most 2% | 1.67% | ff_hot 20 uA | 0.33% | met |
+| dac_monotonic | at least 0% | 0.64% | ss_cold 80 uA | 0.64% | met |
+| dac_step_mc, 16 samples | at most 2% | 1.71% | tt 20 uA | 0.29% | met |
+| dac_monotonic_mc, 16 samples | at least 0% | 0.41% | tt 20 uA | 0.41% | met |
+| power at 100 MHz | at most 3.5 mW | 2.15 mW | tt, 65.6 uA | 1.35 mW | met |
+| pdn, clock running, Ib applied | at most 2 uA | 0.39 uA | ff_hot | 1.61 uA | met |
+| seq_bench, seq_reset | 0 | 0, 0 | Icarus | | met |
+| model_freq, seq_setup, seq_hold, seq_route | | not built | | | open |
+| ready_time (project) | at most 2 us | 1.73 us; no figure at ss_cold 20 uA | | 0.27 us | open |
+| ready_after_settling (project) | at least 0 us | -0.32 us | tt 20 uA | -0.32 us | open |
+| maxdet_mean (project) | 0.95 to 1.05 | 0.87 at 20 uA, 100 MHz; 1.066 at 80 uA, 50 MHz | ff_hot, tt | | open |
+| maxdet_zero (project) | at most 0.02 Ib | 0.040 Ib | ff_hot | -0.020 Ib | open |
+| bias_settle (project) | at most 0.39 us | 0.35 us | ss_cold | 0.04 us | met |
+| bias_ringing (project) | at most 20% | 4.3% | ss_cold | 15.7% | met |
+| ota_copy_dc (project) | at most 1% of Ib | 0.88% | ff_hot 20 uA | 0.12% | met |
+| ota_copy_peak (project) | at most 2% | 1.18% | ss_cold 80 uA | 0.82% | met |
+| ota_excess_phase (project) | 3 to 8 deg | 13.9 deg | ss_cold 80 uA | -5.9 deg | open |
 
 ## Use
 
-    make sim      # wake-up from power-down at the typical corner
-    make check    # build, tests, sign-off, open items
+    make sim        # wake-up from power-down at the typical corner
+    make check      # build, tests, sign-off, open items
+    make crossings  # block benches at the corner crossings, outside CI
 
 `make` builds every view into build/: the xschem netlists of the leaf
 blocks, the synthesised sequencer, its Icarus image for ngspice's d_cosim
@@ -79,11 +94,11 @@ installs the Debian packages that the checks use and runs `make check`.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: ota_main, ota_damp, maxdet, agc, bias, trimdac, obuf; ota_main and trimdac are written by their Tcl scripts (`make schematics`) |
+| xschem/ | leaf schematics: ota_main, ota_damp, maxdet, agc, bias, trimdac, obuf; ota_main, trimdac, agc and ota_damp are written by Tcl scripts (`make schematics`) |
 | spice/ | core, borquad_analog, borquad and the sequencer shell |
 | rtl/ | wake-up sequencer in SystemVerilog |
 | flow/ | synthesis and netlist scripts of the sequencer |
 | benches/ | ngspice decks, their Tcl post scripts, the trim search |
-| signoff/ | sign-off configuration, locked limits, open items |
-| doc/ | datasheet, design review record, design failures, CI budget |
+| signoff/ | sign-off configuration, locked limits, open items, the crossings configuration |
+| doc/ | datasheet, design review record, design failures, attempts on open rows, corner crossings, CI budget |
 | tests/ | tcltest tests, their cases and the planted faults |
