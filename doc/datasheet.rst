@@ -61,8 +61,8 @@ in the macro is off and the ib pin draws no current. A rising edge of en
 is synchronised to clk. The sequencer then raises the bias enable, waits
 4 clock cycles (0.4 us at 10 MHz) for the bias, vref and the OTA tails to
 settle, and releases the core and the AGC together. Until then C1 is held
-at vref and C2 below it by an offset that follows the tail current (about
-10 mV at 20 uA and 40 mV at 80 uA), so the oscillation starts from a
+at vref and C2 below it by an offset that follows the tail current (by
+estimate about 10 mV at 20 uA and 40 mV at 80 uA, not simulated), so the oscillation starts from a
 defined amplitude near the regulated one. ready rises 12 clock cycles
 after the release, 1.73 us after en at 10 MHz. A low pulse on en of any
 length restarts the sequence from the beginning.

@@ -34,8 +34,8 @@ xc2d v2 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
 xi1 runb run vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xi2 runb run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* hold level 10 mV below vref at 20 uA and 40 mV at 80 uA; the sink runs
-* only while held. The hold impedance stays near 2.5 kOhm, because OTA2
+* hold level below vref by an estimated 10 mV at 20 uA and 40 mV at 80 uA
+* (not simulated); the sink runs only while held. The hold impedance stays near 2.5 kOhm, because OTA2
 * drives v2 while held and a higher one lets the held loop swing.
 xh1 hs    vtail vss  vss sky130_fd_pr__nfet_01v8 w=25   l=1    nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58
 xh2 vhold runb  hs   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
