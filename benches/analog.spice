@@ -14,10 +14,13 @@ vmacro  vdd vmacro 0
 xsource  mirror ibpin vdd ib_mirror
 vibmeter ibpin ib 0
 
-* bias_en high and run released at 50 ns through kit buffers, so the core
-* starts from its hold offset and the AGC from its clamp level
-vhigh   high_source 0 {vdd}
-vrun    run_source  0 pwl(0 0 50n 0 50.5n {vdd})
+* bias_en starts at en0 and is high from 10 ns; run is released at trun,
+* both through kit buffers (each bench sets en0 and trun). Every bench
+* raises bias_en from power-down and releases run 0.4 us later, as the
+* sequencer does: with bias_en high from the operating point, ss_cold
+* settles in a second bias state with vcn at vdd (doc/failures.rst, 21).
+vhigh   high_source 0 pwl(0 {en0} 10n {en0} 10.5n {vdd})
+vrun    run_source  0 pwl(0 0 {trun} 0 {trun + 0.5n} {vdd})
 xenable high_source 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
 xrun    run_source  0 0 vdd vdd run    sky130_fd_sc_hd__buf_2
 vcode0  code0 0 {vdd}

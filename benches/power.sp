@@ -4,6 +4,9 @@ borquad power at 100 MHz
 * ============================================================================
 .include analog.spice
 .param ib=65.6u
+* bias_en rises from power-down at 10 ns and run follows 0.4 us later, as
+* the sequencer releases it
+.param en0=0 trun=0.41u
 
 iset mirror 0 {ib}
 .csparam power_vdd = {vdd}
@@ -12,9 +15,9 @@ iset mirror 0 {ib}
 set wr_singlescale
 set wr_vecnames
 save v(out_i) i(vmacro) i(vibmeter)
-tran 50p 1u 0 50p
-meas tran imacro avg i(vmacro)   from=0.5u to=1u
-meas tran ipin   avg i(vibmeter) from=0.5u to=1u
+tran 50p 1.6u 0 50p
+meas tran imacro avg i(vmacro)   from=1.1u to=1.6u
+meas tran ipin   avg i(vibmeter) from=1.1u to=1.6u
 let p_mw = power_vdd * (imacro + ipin) * 1e3
 echo "p_mw = $&p_mw"
 let outi = v(out_i)

@@ -4,6 +4,9 @@ borquad quadrature at 50 and 100 MHz
 * ============================================================================
 .include analog.spice
 .param ib=40u ib50=28.8u ib100=65.6u
+* bias_en rises from power-down at 10 ns and run follows 0.4 us later, as
+* the sequencer releases it
+.param en0=0 trun=0.41u
 
 iset mirror 0 {ib50}
 .csparam quad_ib100 = {ib100}
@@ -12,12 +15,12 @@ iset mirror 0 {ib50}
 set wr_singlescale
 set wr_vecnames
 save v(out_i) v(out_q)
-tran 50p 2u 0 50p
+tran 50p 2.4u 0 50p
 let outi = v(out_i)
 let outq = v(out_q)
 wrdata quad50.dat outi outq
 alter iset dc = $&quad_ib100
-tran 50p 2u 0 50p
+tran 50p 2.4u 0 50p
 let outi = v(out_i)
 let outq = v(out_q)
 wrdata quad100.dat outi outq

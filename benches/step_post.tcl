@@ -38,7 +38,9 @@ proc step::figures {dir} {
     if {[llength $edges] == 0} {
         error "|iib| never crosses [format %.4g $middle] A"
     }
-    set t_step [lindex $edges 0]
+    # the last crossing: the pin current of a bias enabled from power-down
+    # jumps through the middle level at the enable, before the step
+    set t_step [lindex $edges end]
     if {$t_step >= $from} {
         error "record ends less than [expr {$final_span * 1e6}] us after the step"
     }

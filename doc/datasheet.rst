@@ -81,7 +81,8 @@ and keep the one nearer 70.7 MHz. The code is static and is applied on
 trim0 to trim5 before en rises. The segmented DAC changes gm/C by about
 0.8 to 1.6% per LSB at 20 uA and stays monotonic at tt (dac bench,
 16 mismatch samples, schematic). The tune bench runs this procedure and
-reads each frequency from 0.8 to 1.2 us after the release, once that
+enables the bias from power-down, releases run 0.4 us later as the
+sequencer does, and reads each frequency from 1.2 to 1.6 us, once that
 window is flat: it then gives 39.3 to 39.5 MHz at 20 uA and 121 to
 124 MHz at 80 uA at the three corners (sign-off run, schematic).
 

@@ -153,7 +153,7 @@ been made on the current design.
      - A final window counts only if its two halves differ by less than a
        fifth of the band (wake and step over 1 us, 0.6 us before the
        step, the trim search over its window); a cycle longer than 1.5
-       periods counts as out of band; the step comes at 1.2 us.
+       periods counts as out of band; the step comes at 2.2 us.
      - tests flat-1 to flat-5, settling-4, wake-8, step-7, step-8, quad-8,
        power-3, tune fail-8; wake and step at every corner
      - yes

@@ -94,7 +94,8 @@ at 40 uA. At 20 uA the damping was then far too strong, the amplitude fell
 to 1.3 uA peak to peak and had not recovered when Ib stepped, so the post
 script found no cycle before the step. Fix: the analog benches start
 from the macro's own hold state (run low for 50 ns), so the AGC starts
-from its clamp level as it does at wake-up.
+from its clamp level as it does at wake-up. Section 21 later moved the
+release to 0.4 us after a bias enable from power-down.
 
 9 DAC span lost at the slow corner and 80 uA
 ============================================
@@ -292,5 +293,81 @@ CA and vtail saved). The hold switches were 2 um wide and v2 was held
 through 12 kOhm. Lowering the hold impedance to about 2.5 kOhm (6 um
 switches, 2 kOhm to vref, the offset sink scaled with the tail) did not
 change the burst, so the held nodes are driven by more than the hold
-impedance allows for. Open: the cause is not found. It is the first
-thing to look at for wake_amp and agc_settle at 20 uA.
+impedance allows for.
+
+Cause, found with the nodes inside OTA1 and OTA2 saved (signoff sim,
+wake, tt, 20 uA, 0.66 us): the local cascode bias legs of ota_main ran at
+1/12 of the tail. pc starts at 1.38 V with the PMOS cascodes off and nc
+near 0.2 V with the NMOS cascodes off, so when the tail current arrives
+it pulls d1, d2 and the tail node to ground, the PMOS mirrors turn fully
+on, and every output of OTA1 and OTA2 (out, cp, cn) sources the same
+common-mode current of 12 to 20 uA from 0.54 us. pc then needs about
+0.2 us to slew over the 0.7 pF of seven PMOS cascode gates (five NMOS
+cascode gates on nc likewise), and it had not settled when run rose.
+The hold network cannot sink a common-mode current of that size.
+
+Fix: the legs run at 1/4 of the tail at the same current density (XBS
+three tail fingers, XBP and XBM W = 3 um, XBN W = 1.5 um), so pc and nc
+keep their levels and settle about 3 times faster. At tt, 20 uA v1 now
+sits 5 mV from vref when run rises. At ss_cold the trim DAC and the AGC
+preset were still too slow for the 0.4 us between bias enable and run
+(section 21).
+
+21 Trim DAC and AGC preset slower than the hold
+==============================================
+
+With section 20 fixed, ss_cold, 20 uA still gave no settled window on the
+wake bench: after release the oscillation decayed, stopped near 0.8 us
+and restarted near 1.8 us with a burst (signoff sim, wake, ss_cold,
+20 uA, with the DAC and AGC nodes saved). Two nodes were too slow:
+
+- The DAC's vtail stayed near 0.1 V until 0.56 us (bias enable at
+  0.24 us, run at 0.63 us). Its PMOS mirror gate pgate (about 2000 um2
+  of L = 4 um gates) is pulled down only by the segment currents, and
+  vcp_local, the cascode gate of the PMOS outputs, by 4 NMOS units
+  (Ib/17).
+- The AGC integrator capacitor CA (5.4 pF) was preset through one
+  replica unit at 1.75 Ib/10 and a minimum-size hold switch, so it
+  reached 0.64 V at release against a replica level of 0.76 V and a
+  final level of 0.85 V; the integrator then needed 1.2 us to take the
+  damping down.
+
+Fix: a start kick on pgate (one PMOS unit senses the pgate current
+against a quarter NMOS unit and pulls pgate down until the PMOS unit
+conducts; held off in power-down), the vcp_local leg at 16 units, the
+preset replica four units wide at the same current density with the pa
+reference at Ib/5, and hold switches of 4 um. vtail is then up 0.12 us
+after the bias enable at ss_cold, 20 uA, and CA reaches the replica level
+before run. The wake bench then gave (signoff sim, wake, schematic):
+
+==============  =========  ===========  ========  =========
+Corner, Ib      ipk_ratio  ready_ratio  t_amp_us  t_freq_us
+==============  =========  ===========  ========  =========
+tt, 20 uA       1.06       1.06         1.10      1.08
+tt, 80 uA       1.04-1.05  1.05         0.84      0.53
+ss_cold, 20 uA  1.04       1.03         1.49      1.25
+ss_cold, 80 uA  1.03-1.04  1.03         0.87      0.91
+ff_hot, 20 uA   1.03       1.03         1.40      1.25
+ff_hot, 80 uA   1.02-1.03  1.03         0.76      0.53
+==============  =========  ===========  ========  =========
+
+The final CA level still lay 0.08 to 0.10 V above the replica level at
+every corner and Ib of that table. On the quad bench (signoff sim, quad,
+tt, 16 samples) 5 samples then gave no figure: after release they sat at
+a DC point with v1 up to 18 mV from vref and 2 uA from each copy, which
+the detector reads as amplitude, so the integrator raised the damping
+further and the oscillation did not start (sample 12) or started after
+1 us with a burst. The replica now runs at twice the current density
+(two units wide at the same 7 Ib/10), which puts the preset within
+0.01 V of the final CA level in samples 12 and 14 (ngspice on the
+sign-off decks of those samples), and both oscillate from release.
+
+The step bench released run at 50 ns with bias_en high from the
+operating point. At ss_cold that operating point has vcn at vdd and vref
+at 1.56 V, a second state of the bias that the transient keeps while
+bias_en stays high; the core never oscillated. The step bench now raises
+bias_en from power-down at 10 ns and releases run 0.4 us later, as the
+sequencer does, and steps Ib at 2.2 us. The bias state with vcn at vdd is
+not reached from power-down on the startup and wake benches at any
+corner run; it is open whether a supply ramp with bias_en high reaches
+it.

@@ -386,6 +386,25 @@ proc step_record {name io1_shape io2_shape {step 0.8e-6} {start 0} {stop 3.2e-6}
     return $dir
 }
 
+# The same record with the pin current of a bias enabled from power-down:
+# zero for 10 ns, then 80 uA for 20 ns from 0.1 us, then 20 uA until the step.
+proc enabled_step_row {io1_shape io2_shape step start time} {
+    set row [step_row $io1_shape $io2_shape $step $start $time]
+    if {$time < 10e-9} {
+        lset row 1 0.0
+    } elseif {$time >= 0.1e-6 && $time < 0.12e-6} {
+        lset row 1 -80e-6
+    }
+    return $row
+}
+
+proc enabled_step_record {name io1_shape io2_shape} {
+    set dir [run_dir $name]
+    write_record [file join $dir step.dat] {io2 iib io1} 3.2e-6 0.1e-9 \
+        [list enabled_step_row $io1_shape $io2_shape 0.8e-6 0]
+    return $dir
+}
+
 test step-1 {worst of io1 sharp and io2 slow} -body {
     figures_match [run_post step_post.tcl [step_record step1 sharp slow]] {
         settle_us     0.76 0.005
@@ -404,6 +423,13 @@ test step-3 {both slow} -body {
     figures_match [run_post step_post.tcl [step_record step3 slow slow]] {
         settle_us     0.76 0.005
         overshoot_pct 50.0 0.5
+    }
+} -result ok
+
+test step-9 {a pin current spike at the bias enable is not taken for the step} -body {
+    figures_match [run_post step_post.tcl [enabled_step_record step9 sharp slow]] {
+        settle_us     0.76 0.005
+        overshoot_pct 80.0 0.5
     }
 } -result ok
 

@@ -39,18 +39,18 @@ N 20 260 20 290 {}
 N -180 290 -180 260 {}
 N -180 260 -20 260 {}
 N -300 260 -180 260 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=XMG2 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=XMG2 W=2 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {one unit, Ib/10} 250 310 0 0 0.2 0.2 {}
+T {two units, Ib/5: pa settles in 0.2 us at 20 uA} 250 310 0 0 0.2 0.2 {}
 N 220 320 220 350 {}
 N 220 350 220 420 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -220 0 0 {name=XMG3 W=16 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 -220 0 0 {name=XMG3 W=32 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {Ib/10 diode, wide for headroom at ss} 250 -230 0 0 0.2 0.2 {}
+T {Ib/5 diode, wide for headroom at ss} 250 -230 0 0 0.2 0.2 {}
 N 220 -220 220 -250 {}
 N 220 -250 220 -320 {}
 N 180 -220 180 -160 {}
@@ -62,7 +62,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 -220 0 0 {name=XMG4 W=16 L=2 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {Ib/10 onto CA, as XMG3} 850 -230 0 0 0.2 0.2 {}
+T {Ib/10 onto CA, half of XMG3} 850 -230 0 0 0.2 0.2 {}
 N 820 -220 820 -250 {}
 N 820 -250 820 -320 {}
 N -220 320 -220 380 {}
@@ -75,19 +75,19 @@ N 180 -280 380 -280 {}
 N 380 -280 780 -280 {}
 N 780 -280 940 -280 {}
 N 780 -220 780 -280 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -220 0 0 {name=XMCP W=28 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 -220 0 0 {name=XMCP W=112 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1.75 Ib/10 into the replica} 450 -230 0 0 0.2 0.2 {}
+T {7 Ib/10 into the replica} 450 -230 0 0 0.2 0.2 {}
 N 420 -220 420 -250 {}
 N 420 -250 420 -320 {}
 N 380 -220 380 -280 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=XMC1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=XMC1 W=4 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {replica of XMGT, no degeneration} 450 110 0 0 0.2 0.2 {}
+T {two replicas of XMGT, no degeneration} 450 110 0 0 0.2 0.2 {}
 N 420 120 420 150 {}
 N 420 150 420 420 {}
 N 380 120 380 60 {}
@@ -95,16 +95,16 @@ N 380 60 420 60 {}
 N 420 60 420 90 {}
 N 420 -190 420 -120 {}
 N 420 -120 420 60 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=XMC4 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=XMC4 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {hold switch, minimum size} 650 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=XMC3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {hold switch: with XMC3 near 5 kOhm, 27 ns with CA} 650 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=XMC3 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {hold switch, minimum size} 650 50 0 0 0.2 0.2 {}
+T {hold switch, as XMC4} 650 50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l5 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 580 60 0 0 {name=l6 sig_type=std_logic lab=runb}
 C {devices/lab_pin.sym} 620 -60 0 1 {name=l7 sig_type=std_logic lab=vdd}

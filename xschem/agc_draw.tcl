@@ -187,14 +187,14 @@ proc draw::agc {path} {
     wire XMG1A.D {-180 260} {-20 260}
     wire {-300 260} {-180 260}
     port ipin {-300 260} iagc
-    mos n XMG2 200 320 1 2 1 "one unit, Ib/10"
+    mos n XMG2 200 320 2 2 2 "two units, Ib/5: pa settles in 0.2 us at 20 uA"
     rail XMG2 $vss
-    mos p XMG3 200 -220 16 2 1 "Ib/10 diode, wide for headroom at ss"
+    mos p XMG3 200 -220 32 2 2 "Ib/5 diode, wide for headroom at ss"
     rail XMG3 $vdd
     wire XMG3.G {180 -160} {220 -160}
     wire XMG3.D {220 -160} XMG2.D
     label {220 -160} pa right
-    mos p XMG4 800 -220 16 2 1 "Ib/10 onto CA, as XMG3"
+    mos p XMG4 800 -220 16 2 1 "Ib/10 onto CA, half of XMG3"
     rail XMG4 $vdd
 
     # iagc and pa gate lines
@@ -204,21 +204,27 @@ proc draw::agc {path} {
     wire XMG3.G {180 -280} {380 -280} {780 -280} {940 -280}
     wire XMG4.G {780 -280}
 
-    # preset: vcl from an undegenerated replica of XMGT at 1.75 Ib/10
+    # preset: vcl from an undegenerated replica of XMGT at 3.5 Ib/10 per unit
+    # of XMGT width, two units wide. 7 Ib/10 lets CA reach it within the
+    # 0.4 us hold at ss, -20 C, 20 uA (1.75 Ib/10 charged CA at 0.07 V per
+    # 0.1 us); at four units wide the final CA level lay 0.08 to 0.10 V above
+    # the preset at tt, ss_cold and ff_hot, 20 and 80 uA, and a preset that
+    # low let mismatch samples settle at a DC point with the integrator
+    # winding the wrong way (doc/failures.rst, 21)
     # XRD then cuts XMGT's share more at high Ib, so the preset damping grows
     # faster than Ib, as the damping needed does (tails near 0.36 Ib at
     # 20 uA and 0.45 Ib at 80 uA by a DC run of the pair at tt).
-    mos p XMCP 400 -220 28 2 1 "1.75 Ib/10 into the replica"
+    mos p XMCP 400 -220 112 2 4 "7 Ib/10 into the replica"
     rail XMCP $vdd
     wire XMCP.G {380 -280}
-    mos n XMC1 400 120 2 2 1 "replica of XMGT, no degeneration"
+    mos n XMC1 400 120 4 2 2 "two replicas of XMGT, no degeneration"
     rail XMC1 $vss
     wire XMC1.G {380 60} {420 60} XMC1.D
     wire XMCP.D {420 -120} {420 60}
 
     # hold switch: CA to vcl while run is low
-    mos p XMC4 600 -60 1 0.15 1 "hold switch, minimum size"
-    mos n XMC3 600 60 1 0.15 1 "hold switch, minimum size"
+    mos p XMC4 600 -60 4 0.15 1 "hold switch: with XMC3 near 5 kOhm, 27 ns with CA"
+    mos n XMC3 600 60 4 0.15 1 "hold switch, as XMC4"
     label XMC4.G run
     label XMC3.G runb
     label XMC4.B vdd right

@@ -52,11 +52,12 @@ set cascode_p "wide: low Vdsat keeps the copies to vdd - 0.4 V"
 set mirror_n  "L = 0.3 for matching; small gate load on n1, n2"
 set cascode_n "long: output resistance for the copy DC"
 
-# local cascode bias legs, 1/12 of the tail
-mos nfet XBS $column_bias $row_nmirror 10 1 1 vss "one tail finger: 1/12 of the tail current"
-mos pfet XBP $column_bias $row_pmirror 1 1 1 vdd "weak diode: pc sits about 0.35 V under the mirror gates"
-mos pfet XBM $column_ncbias $row_pmirror 1 1 1 vdd "copy of the pc leg current"
-mos nfet XBN $column_ncbias $row_nmirror 0.5 1 1 vss "weak diode: nc sits about 0.2 V over the mirror gates"
+# local cascode bias legs, 1/4 of the tail: enough current to slew the
+# 0.7 pF of cascode gates on pc and nc before run rises at 20 uA
+mos nfet XBS $column_bias $row_nmirror 30 1 3 vss "three tail fingers: 1/4 of the tail current"
+mos pfet XBP $column_bias $row_pmirror 3 1 1 vdd "weak diode: pc sits about 0.35 V under the mirror gates"
+mos pfet XBM $column_ncbias $row_pmirror 3 1 1 vdd "copy of the pc leg current"
+mos nfet XBN $column_ncbias $row_nmirror 1.5 1 1 vss "weak diode: nc sits about 0.2 V over the mirror gates"
 
 # tail and input pair
 mos nfet XMT $column_tail $row_nmirror 120 1 12 vss "one device, Vdsat 0.08 V at 124 uA, ss -20 C; the DAC copies it"

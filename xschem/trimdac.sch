@@ -235,23 +235,23 @@ N 1780 -760 2040 -760 {}
 N 2040 -760 2300 -760 {}
 N 2300 -760 2560 -760 {}
 C {devices/lab_pin.sym} 2560 -760 0 1 {name=l32 sig_type=std_logic lab=pgate}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -820 0 0 {name=XM576 W=0.42 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -820 0 0 {name=XM576 W=1.68 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1320 -820 0 1 {name=l33 sig_type=std_logic lab=vdd}
 T {self-cascode: the long head in triode sets about 0.3 V over the mirrors} 1345 -814 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -680 0 0 {name=XM577 W=8 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -680 0 0 {name=XM577 W=32 L=0.5 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1320 -680 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -160 0 0 {name=XM581 W=8 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -160 0 0 {name=XM581 W=32 L=4 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1320 -160 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {4 NMOS units without cascode; vcp_local near 0.2 V at ss, 1.62 V} 1345 -154 0 0 0.18 0.18 {}
+T {16 NMOS units without cascode: Ib/4 slews the 1 pF of cascode gates from vdd in 0.1 us; vcp_local near 0.2 V at ss, 1.62 V} 1345 -154 0 0 0.18 0.18 {}
 N 1320 -790 1320 -710 {}
 N 1320 -650 1320 -600 {}
 N 1320 -600 1320 -190 {}
@@ -572,3 +572,63 @@ C {devices/lab_pin.sym} 3120 290 0 1 {name=l107 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 3320 230 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3280 260 0 0 {name=l109 sig_type=std_logic lab=pd_b}
 C {devices/lab_pin.sym} 3320 290 0 1 {name=l110 sig_type=std_logic lab=vcp_local}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 260 0 0 {name=XM606 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3620 260 0 1 {name=l111 sig_type=std_logic lab=vdd}
+T {one PMOS unit senses the pgate current} 3645 266 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 410 0 0 {name=XM607 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3620 410 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {a quarter NMOS unit, Ib/270: the release point} 3645 416 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 260 0 0 {name=XM608 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3920 260 0 1 {name=l113 sig_type=std_logic lab=vdd}
+T {holds the sense high in power-down} 3945 266 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 3620 230 0 1 {name=l114 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3620 440 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3580 260 0 0 {name=l116 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 3580 410 0 0 {name=l117 sig_type=std_logic lab=iref}
+N 3620 290 3620 335 {}
+N 3620 335 3620 380 {}
+N 3620 335 3920 335 {}
+N 3920 335 3920 290 {}
+C {devices/lab_pin.sym} 3920 230 0 1 {name=l118 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3880 260 0 0 {name=l119 sig_type=std_logic lab=pd_b}
+C {devices/lab_pin.sym} 3920 335 0 1 {name=l120 sig_type=std_logic lab=kick_sense}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 260 0 0 {name=XM609 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4220 260 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 410 0 0 {name=XM610 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4220 410 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4220 230 0 1 {name=l123 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4220 440 0 1 {name=l124 sig_type=std_logic lab=vss}
+N 4220 290 4220 335 {}
+N 4220 335 4220 380 {}
+N 4220 335 4280 335 {}
+C {devices/lab_pin.sym} 4280 335 0 1 {name=l125 sig_type=std_logic lab=kick_pull}
+N 4180 260 4160 260 {}
+N 4160 260 4160 335 {}
+N 4180 410 4160 410 {}
+N 4160 410 4160 335 {}
+N 4160 335 4100 335 {}
+C {devices/lab_pin.sym} 4100 335 0 0 {name=l126 sig_type=std_logic lab=kick_sense}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 410 0 0 {name=XM611 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4520 410 0 1 {name=l127 sig_type=std_logic lab=vss}
+T {start kick: strong pull on pgate, off once the sense unit conducts} 4545 416 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 4520 440 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4480 410 0 0 {name=l129 sig_type=std_logic lab=kick_pull}
+C {devices/lab_pin.sym} 4520 380 0 1 {name=l130 sig_type=std_logic lab=pgate}

@@ -132,9 +132,9 @@ label [lindex [lsort -real $pgate_lanes] end] $track_pgate pgate right
 # ----------------------------------------------------------------------------
 # Local PMOS cascode gate
 # ----------------------------------------------------------------------------
-mos pfet XM576 $column_vcpl $row_pmirror 0.42 1.5 1 vdd "self-cascode: the long head in triode sets about 0.3 V over the mirrors"
-mos pfet XM577 $column_vcpl $row_pcasc 8 0.5 4 vdd ""
-mos nfet XM581 $column_vcpl $row_nmirror 8 4 4 vss "4 NMOS units without cascode; vcp_local near 0.2 V at ss, 1.62 V"
+mos pfet XM576 $column_vcpl $row_pmirror 1.68 1.5 1 vdd "self-cascode: the long head in triode sets about 0.3 V over the mirrors"
+mos pfet XM577 $column_vcpl $row_pcasc 32 0.5 16 vdd ""
+mos nfet XM581 $column_vcpl $row_nmirror 32 4 16 vss "16 NMOS units without cascode: Ib/4 slews the 1 pF of cascode gates from vdd in 0.1 us; vcp_local near 0.2 V at ss, 1.62 V"
 path [pin XM576 D] [pin XM577 S]
 lassign [pin XM577 D] x y
 vrail $x [list $y $node_lane [lindex [pin XM581 D] 1]]
@@ -287,6 +287,32 @@ foreach name {XM603 XM604} net {pgate vcp_local} {
     label {*}[pin $name G] pd_b left
     label {*}[pin $name D] $net right
 }
+
+# start kick on pgate: from power-down the diode alone takes 0.3 us at
+# ss_cold, 20 uA to pull the PMOS gates down; the kick pulls pgate until one
+# PMOS unit carries more than a quarter NMOS unit, a third of its least final
+# current, and then stays off
+set kick_x 3600
+mos pfet XM606 $kick_x $switch_top 4 4 1 vdd "one PMOS unit senses the pgate current"
+mos nfet XM607 $kick_x $switch_bottom 0.5 4 1 vss "a quarter NMOS unit, Ib/270: the release point"
+mos pfet XM608 [expr {$kick_x + 300}] $switch_top 0.42 0.15 1 vdd "holds the sense high in power-down"
+label {*}[pin XM606 S] vdd right
+label {*}[pin XM607 S] vss right
+label {*}[pin XM606 G] pgate left
+label {*}[pin XM607 G] iref left
+set middle [expr {($switch_top + $switch_bottom) / 2}]
+lassign [pin XM606 D] xd yd
+vrail $xd [list $yd $middle [lindex [pin XM607 D] 1]]
+lassign [pin XM608 D] x8 y8
+path [list $xd $middle] [list $x8 $middle] [list $x8 $y8]
+label {*}[pin XM608 S] vdd right
+label {*}[pin XM608 G] pd_b left
+label $x8 $middle kick_sense right
+inverter [expr {$kick_x + 600}] XM609 XM610 kick_sense kick_pull 0
+mos nfet XM611 [expr {$kick_x + 900}] $switch_bottom 1 0.15 1 vss "start kick: strong pull on pgate, off once the sense unit conducts"
+label {*}[pin XM611 S] vss right
+label {*}[pin XM611 G] kick_pull left
+label {*}[pin XM611 D] pgate right
 
 write [file join [file dirname [info script]] trimdac.sch] \
     {iref trim0 trim1 trim2 trim3 trim4 trim5 vtail vcn pd vdd vss}
