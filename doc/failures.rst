@@ -371,3 +371,26 @@ sequencer does, and steps Ib at 2.2 us. The bias state with vcn at vdd is
 not reached from power-down on the startup and wake benches at any
 corner run; it is open whether a supply ramp with bias_en high reaches
 it.
+
+22 Mismatch samples off frequency through the Ib chain
+=====================================================
+
+With section 21 in place, quad samples 13 and 15 (signoff sim, quad, tt,
+16 samples) ran at 54.3 and 53.9 MHz at the 50 MHz Ib, more than 5% from
+50 MHz. Device currents of sample 13 against sample 14 at 0.59 us
+(ngspice on the sign-off decks) showed the bench's Ib mirror 3% high and
+the chain from the ib pin to the OTA tails 2% high, with the rest in the
+OTA pairs. The bias carried Ib/5 through 2 NMOS units into a PMOS
+reference of 4 units, the smallest devices in that chain, and the bench
+mirror was W = 8 um, L = 1 um.
+
+Fix: the bias reference runs at Ib (10 NMOS units, as the input diode,
+and 20 PMOS units), and the bench mirror is W = 32 um, L = 4 um. Sample 15
+then ran at 52.3 MHz; sample 13 at 54.3 MHz before the bench mirror
+change.
+
+Open: in sample 12 the amplitude loop rings at about 1 MHz, decaying by
+about 8% a cycle, around a peak near half the regulated one, so its
+window is not flat by 2.4 us. The detector's reading with no signal
+(maxdet_zero) and its mean (maxdet_mean) are the open detector rows; the
+redesigned detector of the MAX detector attempts is the planned fix.
