@@ -384,10 +384,14 @@ OTA pairs. The bias carried Ib/5 through 2 NMOS units into a PMOS
 reference of 4 units, the smallest devices in that chain, and the bench
 mirror was W = 8 um, L = 1 um.
 
-Fix: the bias reference runs at Ib (10 NMOS units, as the input diode,
-and 20 PMOS units), and the bench mirror is W = 32 um, L = 4 um. Sample 15
-then ran at 52.3 MHz; sample 13 at 54.3 MHz before the bench mirror
-change.
+Fix: the bench mirror is W = 32 um, L = 4 um. A bias reference at Ib
+(10 NMOS units, as the input diode, and 20 PMOS units) brought sample 15
+to 52.3 MHz (sample 13 stayed at 54.3 MHz, before the bench mirror
+change), but the whole sign-off run with it gave t_amp_us = 1.94 at
+ss_cold, 20 uA against 1.06 without it (signoff sim, wake, ss_cold,
+20 uA, each change alone), and the tune and step benches lost their
+settled window there. Its cause is not found, and the reference is back
+at Ib/5.
 
 Open: in sample 12 the amplitude loop rings at about 1 MHz, decaying by
 about 8% a cycle, around a peak near half the regulated one, so its

@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 600 460 0 1 {name=l100 lab=vss}
 T {start kick: the pin stays high until Ib flows; it lifts vcn and vref, then sits 0.2 V reverse biased} 260 520 0 0 0.25 0.25 {}
 T {NMOS copies} -40 560 0 0 0.4 0.4 {}
 L 4 -40 600 1160 600 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M26 W=40 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M26 W=8 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 20 670 0 1 {name=l101 lab=pgate}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l102 lab=vcn}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l103 lab=pref_nmid}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 820 0 0 {name=M27 W=40 L=1 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 820 0 0 {name=M27 W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 20 790 0 1 {name=l105 lab=pref_nmid}
 C {devices/lab_pin.sym} -20 820 0 0 {name=l106 lab=ngate}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 20 820 0 1 {name=l108 lab=vss}
-T {Ib into the PMOS reference: 10 units as the input diode; at Ib/5 its 2 units were the smallest devices in the chain to the OTA tails} -40 880 0 0 0.25 0.25 {}
+T {Ib/5 into the PMOS reference} -40 880 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 820 0 0 {name=M30 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -111,8 +111,8 @@ T {vcp replica sink Ib/10, no cascode: vcp is near 0.2 V at ss 1.62 V} 440 880 0
 T {PMOS mirror and outputs} -40 1010 0 0 0.4 0.4 {}
 L 4 -40 1050 1160 1050 {}
 T {units of Ib/20: W=4 L=1 mirror under W=4 L=0.5 cascode, 0.5 uA/um at Ib = 40 uA} -40 1060 0 0 0.25 0.25 {}
-T {reference Ib, 20 units} -40 1350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1150 0 0 {name=M31 W=80 L=1 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+T {reference Ib/5} -40 1350 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1150 0 0 {name=M31 W=16 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 20 1120 0 1 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} -20 1150 0 0 {name=l122 lab=pgate}
 C {devices/lab_pin.sym} 20 1180 0 1 {name=l123 lab=pref_mid}
 C {devices/lab_pin.sym} 20 1150 0 1 {name=l124 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1270 0 0 {name=M32 W=80 L=0.5 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1270 0 0 {name=M32 W=16 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

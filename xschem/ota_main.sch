@@ -25,24 +25,24 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 20 0 1 {name=l1 sig_type=std_logic lab=vss}
 T {three tail fingers: 1/4 of the tail current} 45 26 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -620 0 0 {name=XBP W=3 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -620 0 0 {name=XBP W=3 L=1 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -620 0 1 {name=l2 sig_type=std_logic lab=vdd}
-T {weak diode: pc sits about 0.35 V under the mirror gates} 45 -614 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 -620 0 0 {name=XBM W=3 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {weak diode of three 1 um fingers: pc sits about 0.35 V under the mirror gates} 45 -614 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -620 0 0 {name=XBM W=3 L=1 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2100 -620 0 1 {name=l3 sig_type=std_logic lab=vdd}
-T {copy of the pc leg current} 2125 -614 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 20 0 0 {name=XBN W=1.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {copy of the pc leg current, as XBP} 2125 -614 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 20 0 0 {name=XBN W=1.5 L=1 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2100 20 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {weak diode: nc sits about 0.2 V over the mirror gates} 2125 26 0 0 0.18 0.18 {}
+T {weak diode of three 0.5 um fingers: nc sits about 0.2 V over the mirror gates} 2125 26 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 390 20 0 0 {name=XMT W=120 L=1 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

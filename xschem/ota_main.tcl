@@ -53,11 +53,14 @@ set mirror_n  "L = 0.3 for matching; small gate load on n1, n2"
 set cascode_n "long: output resistance for the copy DC"
 
 # local cascode bias legs, 1/4 of the tail: enough current to slew the
-# 0.7 pF of cascode gates on pc and nc before run rises at 20 uA
+# 0.7 pF of cascode gates on pc and nc before run rises at 20 uA; three
+# fingers of the earlier 1/12 legs, so that narrow-width effects leave pc
+# and nc where they were (one wide finger put the copy DC at 1.11% of Ib
+# at ff_hot, 80 uA)
 mos nfet XBS $column_bias $row_nmirror 30 1 3 vss "three tail fingers: 1/4 of the tail current"
-mos pfet XBP $column_bias $row_pmirror 3 1 1 vdd "weak diode: pc sits about 0.35 V under the mirror gates"
-mos pfet XBM $column_ncbias $row_pmirror 3 1 1 vdd "copy of the pc leg current"
-mos nfet XBN $column_ncbias $row_nmirror 1.5 1 1 vss "weak diode: nc sits about 0.2 V over the mirror gates"
+mos pfet XBP $column_bias $row_pmirror 3 1 3 vdd "weak diode of three 1 um fingers: pc sits about 0.35 V under the mirror gates"
+mos pfet XBM $column_ncbias $row_pmirror 3 1 3 vdd "copy of the pc leg current, as XBP"
+mos nfet XBN $column_ncbias $row_nmirror 1.5 1 3 vss "weak diode of three 0.5 um fingers: nc sits about 0.2 V over the mirror gates"
 
 # tail and input pair
 mos nfet XMT $column_tail $row_nmirror 120 1 12 vss "one device, Vdsat 0.08 V at 124 uA, ss -20 C; the DAC copies it"
