@@ -83,8 +83,8 @@ trim0 to trim5 before en rises. The segmented DAC changes gm/C by about
 16 mismatch samples, schematic). The tune bench runs this procedure and
 enables the bias from power-down, releases run 0.4 us later as the
 sequencer does, and reads each frequency from 1.2 to 1.6 us, once that
-window is flat: it then gives 39.3 to 39.5 MHz at 20 uA and 121 to
-124 MHz at 80 uA at the three corners (sign-off run, schematic).
+window is flat: it then gives 38.8 to 39.4 MHz at 20 uA and 119.7 to
+123.0 MHz at 80 uA at the three corners (sign-off run, schematic).
 
 5 Characteristics
 =================
@@ -100,28 +100,29 @@ The limits and the worst figures over the corners are in the README.
      - Value
      - Conditions
    * - Peak output current at ready, over 0.222 Ib
-     - 1.054 (1.041 at ss_cold, 1.051 at ff_hot)
+     - 1.053 (1.040 at ss_cold, 1.037 at ff_hot)
      - 40 uA
    * - Settled peak output current, over 0.222 Ib
-     - 1.06, 1.05, 1.04
+     - 1.06, 1.06, 1.05
      - 20, 40, 80 uA
    * - Frequency at the untrimmed code
-     - 37.1, 67.0, 117.3 MHz
+     - 37.1, 67.3, 118.2 MHz
      - 20, 40, 80 uA
    * - Quadrature error at out_i, out_q
-     - 0.02 to 0.14 deg
+     - 0.03 to 0.12 deg
      - 20 to 80 uA, no mismatch
    * - Enable to amplitude settled within 10%
-     - 2.05, 1.11, 0.72 us
+     - 0.70, 0.68, 0.71 us (at most 1.07 us over the corners)
      - 20, 40, 80 uA
    * - Power at 100 MHz
-     - 2.15 mW
+     - 2.33 mW
      - Ib = 65.6 uA, Ib included
    * - Power-down current
      - 0.39 uA
      - ff, 1.98 V, 85 C, clk running, Ib applied
 
-At 20 uA the core runs away while it is held, so the amplitude settles
-late at tt and not within the record at ss_cold, and the quadrature error
-over 16 mismatch samples reaches 4.0 degrees at 50 MHz. These rows are
-open (see the README).
+Over 16 mismatch samples at tt the quadrature error is at most
+1.6 degrees at 50 MHz in the 12 samples that give a figure; one sample's
+amplitude loop rings and three run more than 5% from 50 MHz at the
+untrimmed Ib. After an Ib step the amplitude overshoots by up to 62%
+(ss_cold, 20 uA). These rows are open (see the README).

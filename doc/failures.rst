@@ -307,8 +307,11 @@ cascode gates on nc likewise), and it had not settled when run rose.
 The hold network cannot sink a common-mode current of that size.
 
 Fix: the legs run at 1/4 of the tail at the same current density (XBS
-three tail fingers, XBP and XBM W = 3 um, XBN W = 1.5 um), so pc and nc
-keep their levels and settle about 3 times faster. At tt, 20 uA v1 now
+three tail fingers; XBP, XBM and XBN three fingers each of the earlier
+legs), so pc and nc keep their levels and settle about 3 times faster.
+Single fingers of three times the width put the copy DC at 1.11% of Ib at
+ff_hot, 80 uA (signoff run, ota), through narrow-width effects on pc and
+nc; in fingers it is 0.82% at worst (signoff sim, ota, ff_hot). At tt, 20 uA v1 now
 sits 5 mV from vref when run rises. At ss_cold the trim DAC and the AGC
 preset were still too slow for the 0.4 us between bias enable and run
 (section 21).
@@ -338,7 +341,8 @@ conducts; held off in power-down), the vcp_local leg at 16 units, the
 preset replica four units wide at the same current density with the pa
 reference at Ib/5, and hold switches of 4 um. vtail is then up 0.12 us
 after the bias enable at ss_cold, 20 uA, and CA reaches the replica level
-before run. The wake bench then gave (signoff sim, wake, schematic):
+before run. The wake bench then gave (signoff sim, wake, schematic, with
+the preset replica still four units wide):
 
 ==============  =========  ===========  ========  =========
 Corner, Ib      ipk_ratio  ready_ratio  t_amp_us  t_freq_us
@@ -372,6 +376,13 @@ not reached from power-down on the startup and wake benches at any
 corner run; it is open whether a supply ramp with bias_en high reaches
 it.
 
+Open: with the start kick in the trim DAC, mismatch sample 6 of the dac
+bench (DC, 64 codes, tt, 20 uA) reads one code with a gm step of 1415%
+and the next at -93% (signoff run, dac_step_mc and dac_monotonic_mc);
+the other 15 samples and the corner runs are as before. A DC solution
+with the kick partly on at that code is the first suspect; it was not
+examined.
+
 22 Mismatch samples off frequency through the Ib chain
 =====================================================
 
@@ -384,7 +395,9 @@ OTA pairs. The bias carried Ib/5 through 2 NMOS units into a PMOS
 reference of 4 units, the smallest devices in that chain, and the bench
 mirror was W = 8 um, L = 1 um.
 
-Fix: the bench mirror is W = 32 um, L = 4 um. A bias reference at Ib
+The bench mirror is now W = 32 um, L = 4 um; in the sign-off run after
+it, samples 13, 15 and 16 still ran at 53.6, 54.1 and 52.7 MHz, so the
+bench mirror was not the main cause. A bias reference at Ib
 (10 NMOS units, as the input diode, and 20 PMOS units) brought sample 15
 to 52.3 MHz (sample 13 stayed at 54.3 MHz, before the bench mirror
 change), but the whole sign-off run with it gave t_amp_us = 1.94 at

@@ -26,47 +26,50 @@ releases the core and the AGC together and asserts ready.
 
 ## Results
 
-The amplitude loop now regulates at every corner: the peak output current
-at ready is 1.04 to 1.05 of 0.222 Ib at 40 uA at tt, ss_cold and ff_hot,
-the trimmed frequency covers 50 to 100 MHz at every corner, and the trim
-DAC, power and power-down rows are met. At 20 uA the held core runs away
-before release, so the wake-up and step rows miss there, and quadrature
-misses over mismatch. The figures below come from one whole sign-off run
-(`make check`, 8 cores) of the design at commit "Trim search reads 0.8 to
-1.2 us; quad records of 2 us", on the schematic netlists; no block is drawn yet.
-Every open row is listed with its reason in signoff/pending.
+The amplitude loop regulates at every corner and Ib that the wake and step
+benches name: the settled peak output current is 1.02 to 1.06 of
+0.222 Ib, the amplitude settles within 1.07 us of en and before ready, and
+an Ib step settles within 0.51 us. The trimmed frequency covers 50 to
+100 MHz at every corner, and the trim DAC, power and power-down rows are
+met at the corners. Open: the overshoot after an Ib step, quadrature over
+mismatch (4 of 16 samples give no figure), one mismatch sample of the
+trim DAC, the detector rows and the OTA excess phase. The figures below
+come from one whole sign-off run (`make check`, 8 cores) of the design at
+commit "Bias reference back at Ib/5; OTA cascode legs in fingers of the
+earlier legs", on the schematic netlists; no block is drawn yet. Every
+open row is listed with its reason in signoff/pending.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 |---|---|---|---|---|---|
-| function_tt, peak current at ready over 0.222 Ib | 0.85 to 1.15 | 1.054 | tt | 0.096 | met |
-| function | 0.85 to 1.15 | 1.054 | tt (1.041 ss_cold, 1.051 ff_hot) | 0.096 | met |
-| ipk, settled peak over 0.222 Ib | 0.85 to 1.15 | 1.067; no figure at ss_cold 20 uA | tt 20 uA | 0.083 | open |
-| freq_low, trimmed at 20 uA | at most 50 MHz | 39.5 MHz | ff_hot | 10.5 MHz | met |
-| freq_high, trimmed at 80 uA | at least 100 MHz | 121.1 MHz | ss_cold | 21.1 MHz | met |
-| freq_untrimmed (reported) | | -8.7% | ss_cold | | |
-| quad_50, 16 samples | at most 3 deg | 4.04 deg; 5 samples without a figure | tt sample 9 | -1.04 deg | open |
-| quad_100, 16 samples | at most 3 deg | 3.27 deg | tt sample 9 | -0.27 deg | open |
-| wake_amp | at most 2 us | 2.05 us; no figure at ss_cold 20 uA | tt 20 uA | -0.05 us | open |
-| wake_freq | at most 2 us | 1.84 us; no figure at ss_cold 20 uA | tt 20 uA | 0.16 us | open |
-| agc_settle | at most 2 us | 0.46 us; no figure at ss_cold and ff_hot 20 uA | tt 20 uA | 1.54 us | open |
-| agc_overshoot | at most 30% | 57.5% | ff_hot 40 uA | -27.5% | open |
-| dac_span_up | at least 30% | 36.5% | ss_cold 80 uA | 6.5% | met |
-| dac_span_down | at least 30% | 35.9% | ss_cold 80 uA | 5.9% | met |
-| dac_step | at most 2% | 1.67% | ff_hot 20 uA | 0.33% | met |
-| dac_monotonic | at least 0% | 0.64% | ss_cold 80 uA | 0.64% | met |
-| dac_step_mc, 16 samples | at most 2% | 1.71% | tt 20 uA | 0.29% | met |
-| dac_monotonic_mc, 16 samples | at least 0% | 0.41% | tt 20 uA | 0.41% | met |
-| power at 100 MHz | at most 3.5 mW | 2.15 mW | tt, 65.6 uA | 1.35 mW | met |
+| function_tt, peak current at ready over 0.222 Ib | 0.85 to 1.15 | 1.053 | tt | 0.097 | met |
+| function | 0.85 to 1.15 | 1.053 | tt (1.037 to 1.053 over the corners) | 0.097 | met |
+| ipk, settled peak over 0.222 Ib | 0.85 to 1.15 | 1.061 | tt 20 uA | 0.089 | met |
+| freq_low, trimmed at 20 uA | at most 50 MHz | 39.4 MHz | ff_hot | 10.6 MHz | met |
+| freq_high, trimmed at 80 uA | at least 100 MHz | 119.7 MHz | ss_cold | 19.7 MHz | met |
+| freq_untrimmed (reported) | | -8.3% | ss_cold | | |
+| quad_50, 16 samples | at most 3 deg | 1.59 deg; 4 samples without a figure | tt sample 10 | | open |
+| quad_100, 16 samples | at most 3 deg | 1.21 deg; the same 4 samples | tt sample 10 | | open |
+| wake_amp | at most 2 us | 1.07 us | ss_cold 20 uA | 0.93 us | met |
+| wake_freq | at most 2 us | 1.02 us | ss_cold 20 uA | 0.98 us | met |
+| agc_settle | at most 2 us | 0.51 us | ss_cold 20 uA | 1.49 us | met |
+| agc_overshoot | at most 30% | 61.8% | ss_cold 20 uA | -31.8% | open |
+| dac_span_up | at least 30% | 36.2% | ss_cold 80 uA | 6.2% | met |
+| dac_span_down | at least 30% | 35.8% | ss_cold 80 uA | 5.8% | met |
+| dac_step | at most 2% | 1.68% | ff_hot 20 uA | 0.32% | met |
+| dac_monotonic | at least 0% | 0.63% | ss_cold 80 uA | 0.63% | met |
+| dac_step_mc, 16 samples | at most 2% | 1415% in sample 6; 1.72% in the other 15 | tt 20 uA | | open |
+| dac_monotonic_mc, 16 samples | at least 0% | -93% in sample 6; 0.43% in the other 15 | tt 20 uA | | open |
+| power at 100 MHz | at most 3.5 mW | 2.33 mW | tt, 65.6 uA | 1.17 mW | met |
 | pdn, clock running, Ib applied | at most 2 uA | 0.39 uA | ff_hot | 1.61 uA | met |
 | seq_bench, seq_reset | 0 | 0, 0 | Icarus | | met |
 | model_freq, seq_setup, seq_hold, seq_route | | not built | | | open |
-| ready_time (project) | at most 2 us | 1.73 us; no figure at ss_cold 20 uA | | 0.27 us | open |
-| ready_after_settling (project) | at least 0 us | -0.32 us | tt 20 uA | -0.32 us | open |
-| maxdet_mean (project) | 0.95 to 1.05 | 0.87 at 20 uA, 100 MHz; 1.066 at 80 uA, 50 MHz | ff_hot, tt | | open |
+| ready_time (project) | at most 2 us | 1.73 us | ss_cold 20 uA | 0.27 us | met |
+| ready_after_settling (project) | at least 0 us | 0.66 us | ss_cold 20 uA | 0.66 us | met |
+| maxdet_mean (project) | 0.95 to 1.05 | 0.866 at 20 uA, 100 MHz; 1.067 at 80 uA, 50 MHz | ff_hot, tt | | open |
 | maxdet_zero (project) | at most 0.02 Ib | 0.040 Ib | ff_hot | -0.020 Ib | open |
-| bias_settle (project) | at most 0.39 us | 0.35 us | ss_cold | 0.04 us | met |
-| bias_ringing (project) | at most 20% | 4.3% | ss_cold | 15.7% | met |
-| ota_copy_dc (project) | at most 1% of Ib | 0.88% | ff_hot 20 uA | 0.12% | met |
+| bias_settle (project) | at most 0.39 us | 0.31 us | ss_cold | 0.08 us | met |
+| bias_ringing (project) | at most 20% | 6.4% | ss_cold | 13.6% | met |
+| ota_copy_dc (project) | at most 1% of Ib | 0.82% | ff_hot 20 uA | 0.18% | met |
 | ota_copy_peak (project) | at most 2% | 1.18% | ss_cold 80 uA | 0.82% | met |
 | ota_excess_phase (project) | 3 to 8 deg | 13.9 deg | ss_cold 80 uA | -5.9 deg | open |
 
