@@ -14,11 +14,11 @@ vmacro  vdd vmacro 0
 xsource  mirror ibpin vdd ib_mirror
 vibmeter ibpin ib 0
 
-* bias_en starts at en0 and is high from 10 ns; run is released at trun,
-* both through kit buffers (each bench sets en0 and trun). Every bench
-* raises bias_en from power-down and releases run 0.4 us later, as the
-* sequencer does: with bias_en high from the operating point, ss_cold
-* settles in a second bias state with vcn at vdd (doc/failures.rst, 21).
+* bias_en rises from power-down at 10 ns and run follows 0.4 us later,
+* both through kit buffers, as the sequencer releases them. With bias_en
+* high from the operating point, ss_cold settles in a second bias state
+* with vcn at vdd (doc/failures.rst, 21).
+.param en0=0 trun=0.41u
 vhigh   high_source 0 pwl(0 {en0} 10n {en0} 10.5n {vdd})
 vrun    run_source  0 pwl(0 0 {trun} 0 {trun + 0.5n} {vdd})
 xenable high_source 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2

@@ -3,10 +3,7 @@ borquad power at 100 MHz
 * power.sp   supply power at 100 MHz, settled, Ib source included
 * ============================================================================
 .include analog.spice
-.param ib=65.6u
-* bias_en rises from power-down at 10 ns and run follows 0.4 us later, as
-* the sequencer releases it
-.param en0=0 trun=0.41u
+.param ib=64.8u
 
 iset mirror 0 {ib}
 .csparam power_vdd = {vdd}

@@ -3,10 +3,7 @@ borquad quadrature at 50 and 100 MHz
 * quad.sp   quadrature error of out_i and out_q, one mismatch sample
 * ============================================================================
 .include analog.spice
-.param ib=40u ib50=28.8u ib100=65.6u
-* bias_en rises from power-down at 10 ns and run follows 0.4 us later, as
-* the sequencer releases it
-.param en0=0 trun=0.41u
+.param ib=40u ib50=28.2u ib100=64.8u
 
 iset mirror 0 {ib50}
 .csparam quad_ib100 = {ib100}

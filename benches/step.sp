@@ -4,11 +4,9 @@ borquad AGC step response
 * ============================================================================
 .include analog.spice
 .param ib=20u
-* bias_en rises from power-down at 10 ns and run follows 0.4 us later, as
-* the sequencer releases it; the wake bench settles within 1.0 us of run at
-* every corner, so the step at 2.2 us comes from a settled state and the
-* 0.6 us before it is checked flat
-.param en0=0 trun=0.41u
+* The wake bench settles within 1.0 us of run at every corner, so the
+* step at 2.2 us comes from a settled state and the 0.6 us before it is
+* checked flat.
 
 iset mirror 0 pwl(0 {ib} 2.2u {ib} 2.21u {2*ib})
 

@@ -43,7 +43,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=XMG2 W=2 L=2 nf=2 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {two units, Ib/5: pa settles in 0.2 us at 20 uA} 250 310 0 0 0.2 0.2 {}
+T {two units, Ib/5: pa within 5 mV 0.17 us after bias_en (tt, 20 uA)} 250 310 0 0 0.2 0.2 {}
 N 220 320 220 350 {}
 N 220 350 220 420 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -220 0 0 {name=XMG3 W=32 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X

@@ -187,7 +187,7 @@ proc draw::agc {path} {
     wire XMG1A.D {-180 260} {-20 260}
     wire {-300 260} {-180 260}
     port ipin {-300 260} iagc
-    mos n XMG2 200 320 2 2 2 "two units, Ib/5: pa settles in 0.2 us at 20 uA"
+    mos n XMG2 200 320 2 2 2 "two units, Ib/5: pa within 5 mV 0.17 us after bias_en (tt, 20 uA)"
     rail XMG2 $vss
     mos p XMG3 200 -220 32 2 2 "Ib/5 diode, wide for headroom at ss"
     rail XMG3 $vdd
