@@ -1,7 +1,7 @@
 # ============================================================================
 # schematics.mk   schematics written by Tcl scripts
 # ============================================================================
-DRAWN := ota_main trimdac obuf
+DRAWN := ota_main trimdac obuf bias
 
 .PHONY: schematics
 

@@ -68,8 +68,8 @@ proc draw::resistor {name x y w l bulk reason} {
     emit "C {sky130_fd_pr/res_high_po.sym} $x $y 0 0 {name=$name W=$w L=$l model=res_high_po spiceprefix=X mult=1}"
     dict set pins $name P [list $x [expr {$y - 30}]]
     dict set pins $name M [list $x [expr {$y + 30}]]
-    label [expr {$x + 20}] $y $bulk right
-    text [expr {$x + 45}] [expr {$y + 6}] $reason 0.18
+    label [expr {$x - 20}] $y $bulk left
+    text [expr {$x + 25}] [expr {$y + 6}] $reason 0.18
 }
 
 proc draw::capacitor {name x y w l reason} {
