@@ -380,8 +380,8 @@ Open: with the start kick in the trim DAC, mismatch sample 6 of the dac
 bench (DC, 64 codes, tt, 20 uA) reads one code with a gm step of 1415%
 and the next at -93% (signoff run, dac_step_mc and dac_monotonic_mc);
 the other 15 samples and the corner runs are as before. A DC solution
-with the kick partly on at that code is the first suspect; it was not
-examined.
+with the kick partly on at that code was the first suspect. Section 23
+gives the cause and the fix.
 
 22 Mismatch samples off frequency through the Ib chain
 =====================================================
@@ -411,3 +411,92 @@ about 8% a cycle, around a peak near half the regulated one, so its
 window is not flat by 2.4 us. The detector's reading with no signal
 (maxdet_zero) and its mean (maxdet_mean) are the open detector rows; the
 redesigned detector of the MAX detector attempts is the planned fix.
+
+23 Trim DAC start kick closed in DC
+===================================
+
+With the start kick of section 21, mismatch sample 6 of the dac bench
+(signoff sim, dac, schematic, tt, 20 uA, 16 samples) read a gm of 8.6 uS
+at code 4 against 126 and 131 uS at codes 3 and 5, a step of 1415% and
+then -93%. Code 33 in the same sample read 39.6% low. The other 15
+samples gave 1.59 to 1.75%. At exactly those three operating points the
+run log shows that Newton, gmin stepping and source stepping all failed,
+and ngspice fell back to its transient operating point without a mark in
+the figures. The nodes of that state and of the normal one are listed
+below (ngspice on the sign-off deck of sample 6, +1 mV input).
+
+======================  ==========  ==========
+Node or device          Code 3      Code 4
+======================  ==========  ==========
+pgate                   0.738 V     0.664 V
+kick_sense              1.780 V     1.690 V
+kick_pull               0.000 V     0.000 V
+vcp_local               0.457 V     0.048 V
+vtail                   0.544 V     0.762 V
+iref                    0.601 V     0.801 V
+vcp (bias)              0.490 V     0.032 V
+vref (bias)             0.968 V     0.601 V
+XM1, DAC input          20.5 uA     40.5 uA
+XM314, PMOS diode       11.7 uA     33.0 uA
+XM586, tail copy        12.4 uA     80.6 uA
+XM606, sense unit       76 nA       0.53 uA
+XM611, kick pull-down   0.1 pA      0.1 pA
+======================  ==========  ==========
+
+The kick is off in both, so no partial kick and no second state of the
+DAC is involved. At code 4 the bias is caught in its start-up, with the
+PTAT core near zero current (ptat_n at 0.18 V against 0.57 V), the cascode
+gate vcp near ground and twice the reference current. That point is not
+a DC solution. A transient from it returns to the normal state after
+about 35 us, and an operating point with nodesets at it converges to the
+normal state.
+
+The cause is the kick loop itself (pgate, the sense unit XM606,
+kick_sense, the inverter XM609 and XM610, XM611), which has a very high
+gain and stays closed in every DC state. It made the operating point fail
+far more often (gmin stepping failed in 107 of the 128 operating points of
+sample 6 and in 62 of the nominal run). With the gate of XM611 tied to vss
+in the same deck, so that every device and mismatch draw stays, all
+operating points at codes 3, 4, 5, 32, 33 and 34 converged by gmin
+stepping, and codes 4 and 33 read steps of 1.68% and 1.63%.
+
+Fix: the kick and its sense work only inside a window. XM613 charges
+kick_window (XC1, 6 by 6 um MIM, about 80 fF) to vdd in power-down, and
+XM614, a tail copy at 1/120 of XM586, discharges it once vtail carries
+current. XM612 in series with XM611 and XM615 in series with the sense
+sink XM607 are switched by kick_window. In every DC state the window is
+shut, the kick is off and kick_sense rests at vdd. A window on XM611 alone
+still left one operating point of the redrawn sample 6 on the transient
+fallback, so the sense is switched too. At ss_cold the window falls
+through 0.4 V 0.54 us after the bias enable, 0.45 us after vtail passes
+0.3 V (ngspice on the startup deck, 40 uA). The start speed is kept. The
+startup bench at ss_cold (its Ib of 40 uA) gave bias_settle 0.313 us
+before and after the fix, with vtail within 1% 0.135 us after the bias enable before and
+0.134 us after.
+
+The new devices redraw every mismatch sample, so sample numbers do not
+carry over. With the fix no operating point fell back to the transient
+one in any of the runs below (signoff sim, dac, schematic).
+
+=======================  ===========  =============  ============  ============
+Corner, Ib, samples      span_up (%)  span_down (%)  step_max (%)  step_min (%)
+=======================  ===========  =============  ============  ============
+tt, 20 uA, nominal       46.67        39.11          1.64          0.86
+tt, 20 uA, 16 samples    45.59-48.97  38.43-40.20    1.60-2.02     0.42-1.25
+ss_cold, 20 uA, nominal  46.37        38.81          1.60          0.89
+ss_cold, 20 uA, 16       45.22-49.03  38.01-40.10    1.59-1.78     0.43-1.19
+ss_cold, 80 uA           36.16        35.82          1.49          0.63
+ff_hot, 20 uA            47.64        39.67          1.68          0.82
+ff_hot, 80 uA            40.57        36.63          1.53          0.74
+=======================  ===========  =============  ============  ============
+
+Open: sample 15 of the tt run reads 2.02% from code 16 to 17, above the
+2% of dac_step_mc. There the tail copy grows 1.78% from code 16 to 17 and
+1.83% from 17 to 18, while gm grows 2.02% and then 1.68%, and vtail at
+code 16 differs by 45 uV between the +1 mV and the -1 mV operating points.
+The figure therefore carries a solver error of a few tenths of a percent
+at ngspice's default reltol of 1e-3. With reltol at 1e-6 the operating
+points at codes 16 and 18 failed and fell back to the transient one, in
+the start-up state of the bias described above. The slow start of the
+PTAT core from that state, which the transient fallback reaches like a
+supply ramp with bias_en high, is also open.

@@ -6,7 +6,7 @@
 # point landing in the middle of a wire.
 
 namespace eval draw {
-    namespace export banner text mos pin resistor wire path hrail vrail label port write
+    namespace export banner text mos pin resistor capacitor wire path hrail vrail label port write
     variable body {}
     variable ports [dict create]
     variable pins [dict create]
@@ -69,6 +69,14 @@ proc draw::resistor {name x y w l bulk reason} {
     dict set pins $name P [list $x [expr {$y - 30}]]
     dict set pins $name M [list $x [expr {$y + 30}]]
     label [expr {$x + 20}] $y $bulk right
+    text [expr {$x + 45}] [expr {$y + 6}] $reason 0.18
+}
+
+proc draw::capacitor {name x y w l reason} {
+    variable pins
+    emit "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name W=$w L=$l MF=1 model=cap_mim_m3_1 spiceprefix=X}"
+    dict set pins $name P [list $x [expr {$y - 30}]]
+    dict set pins $name M [list $x [expr {$y + 30}]]
     text [expr {$x + 45}] [expr {$y + 6}] $reason 0.18
 }
 

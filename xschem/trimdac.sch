@@ -590,45 +590,85 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3920 260 0 1 {name=l113 sig_type=std_logic lab=vdd}
 T {holds the sense high in power-down} 3945 266 0 0 0.18 0.18 {}
-C {devices/lab_pin.sym} 3620 230 0 1 {name=l114 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3620 440 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3580 260 0 0 {name=l116 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 3580 410 0 0 {name=l117 sig_type=std_logic lab=iref}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 560 0 0 {name=XM615 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3620 560 0 1 {name=l114 sig_type=std_logic lab=vss}
+T {window switch: with the window shut the sense rests at vdd} 3645 566 0 0 0.18 0.18 {}
+N 3620 440 3620 530 {}
+C {devices/lab_pin.sym} 3620 230 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3580 560 0 0 {name=l116 sig_type=std_logic lab=kick_window}
+C {devices/lab_pin.sym} 3620 590 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3580 260 0 0 {name=l118 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 3580 410 0 0 {name=l119 sig_type=std_logic lab=iref}
 N 3620 290 3620 335 {}
 N 3620 335 3620 380 {}
 N 3620 335 3920 335 {}
 N 3920 335 3920 290 {}
-C {devices/lab_pin.sym} 3920 230 0 1 {name=l118 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3880 260 0 0 {name=l119 sig_type=std_logic lab=pd_b}
-C {devices/lab_pin.sym} 3920 335 0 1 {name=l120 sig_type=std_logic lab=kick_sense}
+C {devices/lab_pin.sym} 3920 230 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3880 260 0 0 {name=l121 sig_type=std_logic lab=pd_b}
+C {devices/lab_pin.sym} 3920 335 0 1 {name=l122 sig_type=std_logic lab=kick_sense}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 260 0 0 {name=XM609 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4220 260 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4220 260 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 410 0 0 {name=XM610 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4220 410 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4220 230 0 1 {name=l123 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 4220 440 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4220 410 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4220 230 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4220 440 0 1 {name=l126 sig_type=std_logic lab=vss}
 N 4220 290 4220 335 {}
 N 4220 335 4220 380 {}
 N 4220 335 4280 335 {}
-C {devices/lab_pin.sym} 4280 335 0 1 {name=l125 sig_type=std_logic lab=kick_pull}
+C {devices/lab_pin.sym} 4280 335 0 1 {name=l127 sig_type=std_logic lab=kick_pull}
 N 4180 260 4160 260 {}
 N 4160 260 4160 335 {}
 N 4180 410 4160 410 {}
 N 4160 410 4160 335 {}
 N 4160 335 4100 335 {}
-C {devices/lab_pin.sym} 4100 335 0 0 {name=l126 sig_type=std_logic lab=kick_sense}
-C {sky130_fd_pr/nfet_01v8.sym} 4500 410 0 0 {name=XM611 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 4100 335 0 0 {name=l128 sig_type=std_logic lab=kick_sense}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 410 0 0 {name=XM611 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4520 410 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4520 410 0 1 {name=l129 sig_type=std_logic lab=vss}
 T {start kick: strong pull on pgate, off once the sense unit conducts} 4545 416 0 0 0.18 0.18 {}
-C {devices/lab_pin.sym} 4520 440 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4480 410 0 0 {name=l129 sig_type=std_logic lab=kick_pull}
-C {devices/lab_pin.sym} 4520 380 0 1 {name=l130 sig_type=std_logic lab=pgate}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 560 0 0 {name=XM612 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4520 560 0 1 {name=l130 sig_type=std_logic lab=vss}
+T {window switch, twice the width so that the pair pulls as one W = 1 um device} 4545 566 0 0 0.18 0.18 {}
+N 4520 440 4520 530 {}
+C {devices/lab_pin.sym} 4480 410 0 0 {name=l131 sig_type=std_logic lab=kick_pull}
+C {devices/lab_pin.sym} 4520 380 0 1 {name=l132 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 4480 560 0 0 {name=l133 sig_type=std_logic lab=kick_window}
+C {devices/lab_pin.sym} 4520 590 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 260 0 0 {name=XM613 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4820 260 0 1 {name=l135 sig_type=std_logic lab=vdd}
+T {opens the window in power-down} 4845 266 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 560 0 0 {name=XM614 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4820 560 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {tail copy at 1/120 of XM586: closes the window once vtail carries current} 4845 566 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 560 0 0 {name=XC1 W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {about 80 fF, shut 0.45 us after vtail rises at ss_cold, 40 uA} 5145 566 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 4820 230 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4780 260 0 0 {name=l138 sig_type=std_logic lab=pd_b}
+C {devices/lab_pin.sym} 4780 560 0 0 {name=l139 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 4820 590 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5100 590 0 1 {name=l141 sig_type=std_logic lab=vss}
+N 4820 290 4820 410 {}
+N 4820 410 4820 530 {}
+N 4820 410 5100 410 {}
+N 5100 410 5100 530 {}
+C {devices/lab_pin.sym} 5100 410 0 1 {name=l142 sig_type=std_logic lab=kick_window}

@@ -296,8 +296,11 @@ set kick_x 3600
 mos pfet XM606 $kick_x $switch_top 4 4 1 vdd "one PMOS unit senses the pgate current"
 mos nfet XM607 $kick_x $switch_bottom 0.5 4 1 vss "a quarter NMOS unit, Ib/270: the release point"
 mos pfet XM608 [expr {$kick_x + 300}] $switch_top 0.42 0.15 1 vdd "holds the sense high in power-down"
+mos nfet XM615 $kick_x $switch_low 0.42 0.15 1 vss "window switch: with the window shut the sense rests at vdd"
+path [pin XM607 S] [pin XM615 D]
 label {*}[pin XM606 S] vdd right
-label {*}[pin XM607 S] vss right
+label {*}[pin XM615 G] kick_window left
+label {*}[pin XM615 S] vss right
 label {*}[pin XM606 G] pgate left
 label {*}[pin XM607 G] iref left
 set middle [expr {($switch_top + $switch_bottom) / 2}]
@@ -309,10 +312,33 @@ label {*}[pin XM608 S] vdd right
 label {*}[pin XM608 G] pd_b left
 label $x8 $middle kick_sense right
 inverter [expr {$kick_x + 600}] XM609 XM610 kick_sense kick_pull 0
-mos nfet XM611 [expr {$kick_x + 900}] $switch_bottom 1 0.15 1 vss "start kick: strong pull on pgate, off once the sense unit conducts"
-label {*}[pin XM611 S] vss right
+
+# kick window: the sense loop around pgate has a very high gain, and with it
+# ngspice's operating point failed at some codes of a mismatch sample. The
+# kick and its sense are therefore armed only from power-down until the tail
+# has started, so that no DC state contains the loop.
+mos nfet XM611 [expr {$kick_x + 900}] $switch_bottom 2 0.15 1 vss "start kick: strong pull on pgate, off once the sense unit conducts"
+mos nfet XM612 [expr {$kick_x + 900}] $switch_low 2 0.15 1 vss "window switch, twice the width so that the pair pulls as one W = 1 um device"
+path [pin XM611 S] [pin XM612 D]
 label {*}[pin XM611 G] kick_pull left
 label {*}[pin XM611 D] pgate right
+label {*}[pin XM612 G] kick_window left
+label {*}[pin XM612 S] vss right
+
+set window_x [expr {$kick_x + 1200}]
+mos pfet XM613 $window_x $switch_top 0.42 0.15 1 vdd "opens the window in power-down"
+mos nfet XM614 $window_x $switch_low 1 1 1 vss "tail copy at 1/120 of XM586: closes the window once vtail carries current"
+capacitor XC1 [expr {$window_x + 300}] $switch_low 6 6 "about 80 fF, shut 0.45 us after vtail rises at ss_cold, 40 uA"
+label {*}[pin XM613 S] vdd right
+label {*}[pin XM613 G] pd_b left
+label {*}[pin XM614 G] vtail left
+label {*}[pin XM614 S] vss right
+label {*}[pin XC1 M] vss right
+lassign [pin XM613 D] xw yw
+vrail $xw [list $yw $switch_bottom [lindex [pin XM614 D] 1]]
+lassign [pin XC1 P] xc yc
+path [list $xw $switch_bottom] [list $xc $switch_bottom] [list $xc $yc]
+label $xc $switch_bottom kick_window right
 
 write [file join [file dirname [info script]] trimdac.sch] \
     {iref trim0 trim1 trim2 trim3 trim4 trim5 vtail vcn pd vdd vss}
