@@ -494,9 +494,12 @@ Open: sample 15 of the tt run reads 2.02% from code 16 to 17, above the
 2% of dac_step_mc. There the tail copy grows 1.78% from code 16 to 17 and
 1.83% from 17 to 18, while gm grows 2.02% and then 1.68%, and vtail at
 code 16 differs by 45 uV between the +1 mV and the -1 mV operating points.
-The figure therefore carries a solver error of a few tenths of a percent
-at ngspice's default reltol of 1e-3. With reltol at 1e-6 the operating
-points at codes 16 and 18 failed and fell back to the transient one, in
-the start-up state of the bias described above. The slow start of the
-PTAT core from that state, which the transient fallback reaches like a
-supply ramp with bias_en high, is also open.
+The figure carries a solver error at ngspice's default reltol of 1e-3.
+With reltol at 1e-4 (ngspice on the sign-off deck of sample 15, codes 16
+to 18) both operating points at code 16 give the same vtail and the steps
+read 1.64% and 1.68%. With reltol at 1e-6 the operating points at codes 16
+and 18 failed and fell back to the transient one, in the start-up state of
+the bias described above. The dac bench has not been run with a tighter
+reltol. The slow start of the PTAT core from that state, which the
+transient fallback reaches like a supply ramp with bias_en high, is also
+open.
