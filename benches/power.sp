@@ -12,7 +12,7 @@ iset mirror 0 {ib}
 set wr_singlescale
 set wr_vecnames
 save v(out_i) i(vmacro) i(vibmeter)
-tran 50p 1.6u 0 50p
+tran 100p 1.6u 0 100p
 meas tran imacro avg i(vmacro)   from=1.1u to=1.6u
 meas tran ipin   avg i(vibmeter) from=1.1u to=1.6u
 let p_mw = power_vdd * (imacro + ipin) * 1e3

@@ -12,12 +12,12 @@ iset mirror 0 {ib50}
 set wr_singlescale
 set wr_vecnames
 save v(out_i) v(out_q)
-tran 50p 2.4u 0 50p
+tran 100p 2.4u 0 100p
 let outi = v(out_i)
 let outq = v(out_q)
 wrdata quad50.dat outi outq
 alter iset dc = $&quad_ib100
-tran 50p 2.4u 0 50p
+tran 100p 2.4u 0 100p
 let outi = v(out_i)
 let outq = v(out_q)
 wrdata quad100.dat outi outq

@@ -80,14 +80,6 @@ proc draw::capacitor {name x y w l reason} {
     text [expr {$x + 25}] [expr {$y + 6}] $reason 0.18
 }
 
-proc draw::capacitor {name x y w l reason} {
-    variable pins
-    emit "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name W=$w L=$l MF=1 model=cap_mim_m3_1 spiceprefix=X}"
-    dict set pins $name P [list $x [expr {$y - 30}]]
-    dict set pins $name M [list $x [expr {$y + 30}]]
-    text [expr {$x + 45}] [expr {$y + 6}] $reason 0.18
-}
-
 # ----------------------------------------------------------------------------
 # Wires, labels and ports
 # ----------------------------------------------------------------------------

@@ -660,8 +660,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 4820 560 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {tail copy at 1/120 of XM586: closes the window once vtail carries current} 4845 566 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 560 0 0 {name=XC1 W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {about 80 fF, shut 0.45 us after vtail rises at ss_cold, 40 uA} 5145 566 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 560 0 0 {name=XC1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {about 80 fF, shut 0.45 us after vtail rises at ss_cold, 40 uA} 5125 566 0 0 0.18 0.18 {}
 C {devices/lab_pin.sym} 4820 230 0 1 {name=l137 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4780 260 0 0 {name=l138 sig_type=std_logic lab=pd_b}
 C {devices/lab_pin.sym} 4780 560 0 0 {name=l139 sig_type=std_logic lab=vtail}
