@@ -490,7 +490,7 @@ ff_hot, 20 uA            47.64        39.67          1.68          0.82
 ff_hot, 80 uA            40.57        36.63          1.53          0.74
 =======================  ===========  =============  ============  ============
 
-Open: sample 15 of the tt run reads 2.02% from code 16 to 17, above the
+Sample 15 of the tt run read 2.02% from code 16 to 17, above the
 2% of dac_step_mc. There the tail copy grows 1.78% from code 16 to 17 and
 1.83% from 17 to 18, while gm grows 2.02% and then 1.68%, and vtail at
 code 16 differs by 45 uV between the +1 mV and the -1 mV operating points.
@@ -499,7 +499,56 @@ With reltol at 1e-4 (ngspice on the sign-off deck of sample 15, codes 16
 to 18) both operating points at code 16 give the same vtail and the steps
 read 1.64% and 1.68%. With reltol at 1e-6 the operating points at codes 16
 and 18 failed and fell back to the transient one, in the start-up state of
-the bias described above. The dac bench has not been run with a tighter
-reltol. The slow start of the PTAT core from that state, which the
+the bias described above. The dac bench now sets reltol to 1e-4.
+Its 16-sample run at tt, 20 uA (signoff sim, dac, schematic) then gave
+step_max_pct of 1.600 to 1.729% and step_min_pct of 0.4205 to 1.2475%,
+so dac_step_mc and dac_monotonic_mc are met. The slow start of the PTAT core from that state, which the
 transient fallback reaches like a supply ramp with bias_en high, is also
 open.
+
+24 Lazzaro common node too heavy for the cell nodes
+===================================================
+
+The folded detector of the MAX detector attempts (section 4) rings in its
+own loop. The cell nodes carry about 6 fF and the common node about
+0.35 pF of T1 and copy gates, so by hand the loop rings near 250 MHz with
+a Q near 3, on the 4f ripple of the maximum. Its mean reading then moves
+with small changes. At ss_cold, 20 uA, 100 MHz imaxm read 0.96, 0.92 and
+0.81 for three netlists that differed only in two unconnected bias
+devices, the drain and source resistance entries that the kit symbols
+add and the order of the devices (signoff sim and ngspice on the
+maxdet bench). Smaller T1 units, a larger or smaller tail and wider common
+gates were tried at tt and ss_cold and none gave a reading within 5% at
+both. Open: the rows maxdet_mean at ss_cold, which needs a common node
+about 20 times lighter for the same cell node, or a damped loop.
+
+25 Label on a wire joins two nets in xschem
+===========================================
+
+A first netlist of xschem/maxdet.tcl had the NMOS diode of the imax mirror
+joined to vcn. The vcn label of a cascode gate ended on the middle of the
+vertical wire that fed the diode gates, and xschem joins a label or a pin
+that lies on a wire even where the wire has no end point there. The
+netlist was read device by device, the gate lane was moved left of the
+label, and the second netlist matched the circuit.
+
+26 Copy offsets stop a mismatch sample at 50 MHz
+================================================
+
+With the quad bench at 28.2 uA, the Ib that gives 50 MHz at tt, mismatch
+sample 5 does not oscillate at 50 MHz (signoff sim, quad, tt, schematic).
+After release the oscillation decays, grows to about 40 mV near 1.8 us
+and decays again. It oscillated at the earlier 28.8 uA. At 1.3 us, with
+no oscillation left, the copies of OTA1 carry -3.5 uA (cp1) and +4.3 uA
+(cn1) into the detector, while the main output carries -1.45 uA into the
+damping (ngspice on the sign-off deck of sample 5, currents of the strap
+resistors). The copies are therefore 2 to 3 uA off the main output, and
+the detector reads the larger copy as 0.15 Ib of amplitude against a
+regulated mean near 0.2 Ib. The amplitude loop is left with almost no
+range, and it winds the damping between growth and decay.
+
+Open: the copy mirrors of ota_main (W = 12 um, L = 0.3 um and W = 4 um,
+L = 0.3 um) must match the main output to about 1% of Ib, which needs
+about four times their gate area (Quadrature samples off frequency,
+section 3) or a detector that does not read DC (MAX detector reading
+attempts, section 4, still carries the copies' DC).

@@ -79,3 +79,37 @@ integrator. Neither change is in the product. The row stays unmet until
 the OTA mirrors match better without slower diode nodes, for instance
 with source degeneration or with the copies fed from a separate diode,
 as the OTA excess phase attempts conclude.
+
+5 Figures at the centred Ib
+===========================
+
+The quad bench at 28.2 uA and 64.8 uA (signoff sim, quad, tt, 16 samples,
+schematic) gave the figures below. Eleven samples gave a figure, with
+errors up to 2.35 degrees at 50 MHz and 1.87 degrees at 100 MHz, both in
+sample 16. Samples 1, 8, 10 and 13 ran 5.0 to 9.5% from 50 MHz, and
+sample 5 did not oscillate at 50 MHz (Design failures, section 26).
+
+======  ==========  ===========  ==========  ===========
+Sample  f50 (MHz)   err50 (deg)  f100 (MHz)  err100 (deg)
+======  ==========  ===========  ==========  ===========
+1       47.24       no figure    not read    no figure
+2       51.54       0.04         102.17      0.12
+3       48.82       1.63         98.62       1.37
+4       47.88       0.62         97.50       0.58
+5       no cycles   no figure    not read    no figure
+6       49.73       1.31         99.43       1.23
+7       48.24       0.58         97.02       0.50
+8       47.49       no figure    not read    no figure
+9       50.10       1.69         100.38      1.05
+10      45.27       no figure    not read    no figure
+11      50.82       2.24         100.79      1.87
+12      50.13       1.06         100.35      0.43
+13      53.05       no figure    not read    no figure
+14      50.92       1.37         100.65      1.08
+15      52.05       1.04         103.24      0.87
+16      50.36       2.35         100.85      1.87
+======  ==========  ===========  ==========  ===========
+
+The post script reads the 100 MHz record only after the 50 MHz record of
+the same sample passes. Sample 12, whose amplitude loop rang at
+28.8 uA, settles at 28.2 uA.
