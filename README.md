@@ -77,7 +77,7 @@ open row is listed with its reason in signoff/pending.
 
     make sim        # wake-up from power-down at the typical corner
     make check      # build, tests, sign-off, open items
-    make crossings  # block benches at the corner crossings, outside CI
+    make crossings  # block and wake benches at the corner crossings, outside CI
 
 `make` builds every view into build/: the xschem netlists of the leaf
 blocks, the synthesised sequencer, its Icarus image for ngspice's d_cosim
