@@ -124,5 +124,8 @@ The limits and the worst figures over the corners are in the README.
 Over 16 mismatch samples at tt the quadrature error is at most
 1.6 degrees at 50 MHz in the 12 samples that give a figure; one sample's
 amplitude loop rings and three run more than 5% from 50 MHz at the
-untrimmed Ib. After an Ib step the amplitude overshoots by up to 62%
-(ss_cold, 20 uA). These rows are open (see the README).
+untrimmed Ib. These rows are open (see the README). After an Ib step
+from 20 or 40 uA to twice that the amplitude overshoots by at most 16.8%
+of the step (ff_hot, 40 uA) and settles within 0.38 us (signoff sim,
+step, schematic, with the AGC proportional gain of AGC step overshoot
+attempts, section 2, which the table above predates).

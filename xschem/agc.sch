@@ -210,11 +210,11 @@ N 1020 -100 1140 -100 {}
 N 1140 -100 1220 -100 {}
 N 1220 -100 1420 -100 {}
 N 1420 -100 1500 -100 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -220 0 0 {name=XMX2 W=3.3 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -220 0 0 {name=XMX2 W=6.6 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {5/3 of XMX1, a third of the gain for 3:1 tails} 1450 -230 0 0 0.2 0.2 {}
+T {10/3 of XMX1, a third of the gain for 3:1 tails, doubled} 1450 -230 0 0 0.2 0.2 {}
 N 1420 -220 1420 -250 {}
 N 1420 -250 1420 -320 {}
 N 1420 -190 1420 -100 {}

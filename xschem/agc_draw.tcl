@@ -295,8 +295,11 @@ proc draw::agc {path} {
     wire {1020 -100} {1140 -100} {1220 -100} {1420 -100} {1500 -100}
     port opin {1500 -100} vdamp right
 
-    # proportional path: M/6 into vdamp
-    mos p XMX2 1400 -220 3.3 0.2 1 "5/3 of XMX1, a third of the gain for 3:1 tails"
+    # proportional path: M/3 into vdamp
+    # At 5/3 of XMX1 an Ib step from 20 uA overshot by up to 62% and one
+    # from 40 uA at ff_hot by 45%, so the gain is doubled (AGC step
+    # overshoot attempts, section 2).
+    mos p XMX2 1400 -220 6.6 0.2 1 "10/3 of XMX1, a third of the gain for 3:1 tails, doubled"
     rail XMX2 $vdd
     wire XMX2.D {1420 -100}
     mos p XMX1 1600 -220 2 0.2 1 "imax diode, short: imax above 0.6 V at ss"

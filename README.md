@@ -29,15 +29,18 @@ releases the core and the AGC together and asserts ready.
 The amplitude loop regulates at every corner and Ib that the wake and step
 benches name: the settled peak output current is 1.02 to 1.06 of
 0.222 Ib, the amplitude settles within 1.07 us of en and before ready, and
-an Ib step settles within 0.51 us. The trimmed frequency covers 50 to
+an Ib step settles within 0.38 us. The trimmed frequency covers 50 to
 100 MHz at every corner, and the trim DAC, power and power-down rows are
-met at the corners. Open: the overshoot after an Ib step, quadrature over
+met at the corners. Open: quadrature over
 mismatch (4 of 16 samples give no figure), one mismatch sample of the
 trim DAC, the detector rows and the OTA excess phase. The figures below
 come from one whole sign-off run (`make check`, 8 cores) of the design at
 commit "Bias reference back at Ib/5; OTA cascode legs in fingers of the
 earlier legs", on the schematic netlists; no block is drawn yet. Every
-open row is listed with its reason in signoff/pending.
+open row is listed with its reason in signoff/pending. The two step rows
+come from later runs (signoff sim, step and wake at tt, ss_cold and
+ff_hot, schematic) after the AGC proportional gain was doubled, which
+left every wake row met (AGC step overshoot attempts, section 2).
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 |---|---|---|---|---|---|
@@ -51,8 +54,8 @@ open row is listed with its reason in signoff/pending.
 | quad_100, 16 samples | at most 3 deg | 1.21 deg; the same 4 samples | tt sample 10 | | open |
 | wake_amp | at most 2 us | 1.07 us | ss_cold 20 uA | 0.93 us | met |
 | wake_freq | at most 2 us | 1.02 us | ss_cold 20 uA | 0.98 us | met |
-| agc_settle | at most 2 us | 0.51 us | ss_cold 20 uA | 1.49 us | met |
-| agc_overshoot | at most 30% | 61.8% | ss_cold 20 uA | -31.8% | open |
+| agc_settle | at most 2 us | 0.38 us | tt 40 uA | 1.62 us | met |
+| agc_overshoot | at most 30% | 16.8% | ff_hot 40 uA | 13.2% | met |
 | dac_span_up | at least 30% | 36.2% | ss_cold 80 uA | 6.2% | met |
 | dac_span_down | at least 30% | 35.8% | ss_cold 80 uA | 5.8% | met |
 | dac_step | at most 2% | 1.68% | ff_hot 20 uA | 0.32% | met |
