@@ -211,7 +211,7 @@ corner shift depends on the size of the instance. Fix: a ratio that must
 hold over corners is built from equal instances. The bias outputs and the
 trim DAC still use finger ratios and are judged by their own benches at
 every corner (startup, dac).
-=======
+
 19 Damping range too small for the slower OTA
 =============================================
 
@@ -280,6 +280,11 @@ the fast half of the bound source gives, and a step from 20 to 40 uA
 needs less. At ss_cold and 20 uA the step bench releases the core 50 ns
 after the bias and the same burst leaves the state before the step
 unsettled (5.9% between the halves of the window).
+
+The later sections 20 and 21 mended the burst at release. The overshoot
+after an Ib step stayed above 30% until the proportional path was doubled
+(AGC step overshoot attempts, section 2), which gave at most 16.8% at the
+three corners.
 
 20 Held core runs away before release at 20 uA
 ==============================================
