@@ -281,7 +281,8 @@ needs less. At ss_cold and 20 uA the step bench releases the core 50 ns
 after the bias and the same burst leaves the state before the step
 unsettled (5.9% between the halves of the window).
 
-The later sections 20 and 21 mended the burst at release. The overshoot
+The wake rows at 20 uA were met after the changes of sections 20 and 21.
+The overshoot
 after an Ib step stayed above 30% until the proportional path was doubled
 (AGC step overshoot attempts, section 2), which gave at most 16.8% at the
 three corners.
