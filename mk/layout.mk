@@ -1,0 +1,52 @@
+# ============================================================================
+# layout.mk   drawn core: Magic drawing, DRC, LVS and picture
+# ============================================================================
+LAYOUT_BUILD := $(BUILD)/layout
+MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_LYP  := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+.PHONY: layout layout-check layout-png
+
+layout: $(LAYOUT_BUILD)/core.gds
+
+$(LAYOUT_BUILD)/core.gds: layout/core.tcl
+	rm -rf $(LAYOUT_BUILD) && mkdir -p $(LAYOUT_BUILD)
+	cd $(LAYOUT_BUILD) && $(MAGIC) $(CURDIR)/layout/core.tcl > draw.log 2>&1 < /dev/null
+	@test -s $@
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+# The schematic holds the core and both OTAs, with the subcircuit lines that
+# xschem writes commented out restored.
+$(LAYOUT_BUILD)/core_schematic.spice: spice/core.spice $(BUILD)/xschem/ota_main.spice $(BUILD)/xschem/ota_damp.spice
+	@mkdir -p $(dir $@)
+	cat spice/core.spice > $@
+	for cell in ota_main ota_damp; do \
+	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' \
+	        $(BUILD)/xschem/$$cell.spice >> $@; \
+	done
+
+# Dummy capacitors, both plates on vss, are dropped from the extraction
+# before the match.
+$(LAYOUT_BUILD)/core.spice: $(LAYOUT_BUILD)/core.gds layout/check.tcl
+	cd $(LAYOUT_BUILD) && $(MAGIC) $(CURDIR)/layout/check.tcl > check.log 2>&1 < /dev/null
+	sed 's/^\.subckt core_flat /.subckt core /' $(LAYOUT_BUILD)/core_extracted.spice \
+	    | awk '!($$4 ~ /cap_mim/ && $$2 == $$3)' > $@
+	@test -s $@
+
+layout-check: $(LAYOUT_BUILD)/core.spice $(LAYOUT_BUILD)/core_schematic.spice
+	cd $(LAYOUT_BUILD) && netgen -batch lvs "core.spice core" \
+	    "core_schematic.spice core" $(CURDIR)/layout/netgen_setup.tcl lvs.log > netgen.log 2>&1
+	@cat $(LAYOUT_BUILD)/core.drc
+	@grep -q '^errors 0$$' $(LAYOUT_BUILD)/core.drc
+	@grep -E 'Netlists match|Netlists do not match|Cells have no pins' $(LAYOUT_BUILD)/lvs.log | tail -2
+	@grep -q 'Final result: Circuits match uniquely' $(LAYOUT_BUILD)/lvs.log
+
+# ----------------------------------------------------------------------------
+# Picture
+# ----------------------------------------------------------------------------
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: $(LAYOUT_BUILD)/core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@ $(KLAYOUT_LYP)
