@@ -402,51 +402,53 @@ cellname delete scratch
 # ----------------------------------------------------------------------------
 # Channel tracks
 # ----------------------------------------------------------------------------
-# Ports run the full width from the bottom track up, v1 and v2 lowest for
-# the capacitor risers. Inner nets take the lowest free track above them,
-# left edge first.
+# Each net spans its own pins only and takes the lowest free track, left
+# edge first. v1 sits lowest for the metal4 riser of C1 and v2 highest; an
+# empty track on the inner side of each keeps the two outputs of the
+# resonator apart, since their coupling upsets the quadrature.
 set xl -400
 set xr [expr {$xend + 400}]
-set track {}
-set i 0
-foreach net $ports { dict set track $net $i ; set trackend($i) $xr ; incr i }
-set span {}
+set span [dict create v1 [list [expr {$axis - 3000}] [expr {$axis + 3000}]] \
+                      v2 [list [expr {$axis - 3000}] [expr {$axis + 3000}]]]
 foreach pin [concat $pinsn $pinsp] {
     lassign $pin x y net
-    if {$net in $ports} continue
     if {[dict exists $span $net]} {
         lassign [dict get $span $net] a b
         dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
     } else { dict set span $net [list $x $x] }
 }
 set order {}
-dict for {net ab} $span { lappend order [list $net {*}$ab] }
+dict for {net ab} $span {
+    if {$net ni {v1 v2}} { lappend order [list $net {*}$ab] }
+}
+set track [dict create v1 0]
+set top 1
 foreach item [lsort -integer -index 1 $order] {
     lassign $item net a b
-    for {set t [llength $ports]} {1} {incr t} {
+    for {set t 2} {1} {incr t} {
         if {![info exists trackend($t)] || $trackend($t) + 160 < $a} break
     }
     dict set track $net $t
     set trackend($t) $b
+    set top [expr {max($top, $t)}]
 }
-set ntracks [expr {max([llength $ports], [array size trackend])}]
+dict set track v2 [expr {$top + 2}]
+set ntracks [expr {$top + 3}]
 proc trackY {t} { global Yn ; return [expr {$Yn + 140 + $t * 160}] }
 set yT [trackY [expr {$ntracks - 1}]]
 set Yp [expr {$yT + 400}]
 set ypad [expr {$yT + 200}]
 
-# track wires
-foreach net $ports {
-    set y [trackY [dict get $track $net]]
-    rect metal3 $xl [expr {$y - 40}] $xr [expr {$y + 40}]
-    box values $xl [expr {$y - 40}] [expr {$xl + 80}] [expr {$y + 40}]
-    label $net c metal3
-    port make
-}
+# track wires, ports labelled at their left ends
 dict for {net ab} $span {
     lassign $ab a b
     set y [trackY [dict get $track $net]]
     rect metal3 [expr {$a - 80}] [expr {$y - 40}] [expr {$b + 80}] [expr {$y + 40}]
+    if {$net in $ports} {
+        box values [expr {$a - 80}] [expr {$y - 40}] $a [expr {$y + 40}]
+        label $net c metal3
+        port make
+    }
 }
 
 # nmos drops

@@ -10,7 +10,7 @@ KLAYOUT_LYP  := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 layout: $(LAYOUT_BUILD)/core.gds
 
 $(LAYOUT_BUILD)/core.gds: layout/core.tcl
-	rm -rf $(LAYOUT_BUILD) && mkdir -p $(LAYOUT_BUILD)
+	mkdir -p $(LAYOUT_BUILD) && rm -rf $(LAYOUT_BUILD)/*.mag $(LAYOUT_BUILD)/extract
 	cd $(LAYOUT_BUILD) && $(MAGIC) $(CURDIR)/layout/core.tcl > draw.log 2>&1 < /dev/null
 	@test -s $@
 
