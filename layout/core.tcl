@@ -203,14 +203,14 @@ proc place_device {info fr X0 Y0 sx sy drain gate source rail railnear} {
 # ----------------------------------------------------------------------------
 # Each device: name model total_width length fingers drain gate source.
 # The fingers are the layout's own; only their total width matters to LVS.
-# Input pairs are split in halves in ABBA order.
+# Input pairs are split in halves in ABBA order, the tail's halves flank
+# its mirror, and the pmos bias mirror alternates finger by finger.
 
 set n sky130_fd_pr__nfet_01v8
 set p sky130_fd_pr__pfet_01v8
 set r sky130_fd_pr__res_high_po_0p35
 
 set ota_main_n {
-    bs  n 30  1    3  pc    vtail vss
     bn  n 1.5 1    3  nc    nc    vss
     n1  n 4   0.3  1  net11 n1    vss
     k1  n 16  1    2  n1    nc    net11
@@ -220,7 +220,9 @@ set ota_main_n {
     k2o n 16  1    2  out   nc    net8
     m1a n 8   0.15 2  d1    inp   net13
     m2a n 8   0.15 2  d2    inn   net13
-    mt  n 120 1    12 net13 vtail vss
+    mta n 60  1    6  net13 vtail vss
+    bs  n 30  1    3  pc    vtail vss
+    mtb n 60  1    6  net13 vtail vss
     m2b n 8   0.15 2  d2    inn   net13
     m1b n 8   0.15 2  d1    inp   net13
     k1c n 16  1    2  cn    nc    net10
@@ -229,8 +231,12 @@ set ota_main_n {
     n2  n 4   0.3  1  net12 n2    vss
 }
 set ota_main_p {
-    bp  p 3   1    3  pc    pc    vdd
-    bm  p 3   1    3  nc    pc    vdd
+    bp  p 1   1    1  pc    pc    vdd
+    bm  p 1   1    1  nc    pc    vdd
+    bp  p 1   1    1  pc    pc    vdd
+    bm  p 1   1    1  nc    pc    vdd
+    bp  p 1   1    1  pc    pc    vdd
+    bm  p 1   1    1  nc    pc    vdd
     q1n p 32  0.3  4  n1    pc    net6
     p1n p 12  0.3  2  net6  d1    vdd
     q2c p 32  0.3  4  cn    pc    net5
