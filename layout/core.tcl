@@ -508,12 +508,13 @@ port make
 # Capacitor array
 # ----------------------------------------------------------------------------
 # Six by four units under the vss rail: the eight of C1 (a) and C2 (b) in
-# the middle two rows, dummies around them with both plates on vss. The
-# bottom plates share one metal3 plane.
+# ABBA order in both middle rows, dummies around them with both plates on
+# vss. The bottom plates share one metal3 plane. Each column holds one
+# capacitor only, so that a riser crosses no plate of the other one.
 set pattern {
     d d d d d d
     d a b b a d
-    d b a a b d
+    d a b b a d
     d d d d d d
 }
 set capcell [dict get [device sky130_fd_pr__cap_mim_m3_1 {w 9.7 l 9.7}] cell]
@@ -536,7 +537,7 @@ foreach kind $pattern {
         rect metal4 [expr {$x + 780}] [expr {$y - 200}] [expr {$x + 1060}] [expr {$y + 200}]
     } else {
         # via4 may not sit on the MIM contact, so it goes in the gap above
-        set xv [expr {$x + ($row == 2 ? 450 : -700)}]
+        set xv [expr {$x + 450}]
         set yv [expr {$y + 1141}]
         rect metal4 [expr {$xv - 150}] [expr {$y + 900}] [expr {$xv + 150}] $yv
         via4 $xv $yv
