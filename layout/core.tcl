@@ -332,42 +332,53 @@ foreach b $blocks {
     set blockwidth($inst) [expr {max($rowwidth($inst,n), $rowwidth($inst,p))}]
 }
 
-# row depths, channel side to rail side
-set depth(n) 0 ; set depth(p) 0
-foreach b $blocks {
-    lassign $b inst kind
-    foreach row {n p} {
+# row depth, channel side to rail side
+proc depth {insts row} {
+    global blocks
+    set depth 0
+    foreach b $blocks {
+        lassign $b inst kind
+        if {$inst ni $insts} continue
+        global ${kind}_$row
         foreach {name model w l nf d g s} [set ${kind}_$row] {
             set fr [frame [devinfo $model $w $l $nf]]
-            set depth($row) [expr {max($depth($row), [dict get $fr top] - [dict get $fr bot])}]
+            set depth [expr {max($depth, [dict get $fr top] - [dict get $fr bot])}]
         }
     }
+    return [expr {$depth + 100}]
 }
-incr depth(n) 100
-incr depth(p) 100
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+# OTA1, the hold switches and OTA2 share the main rows and channel. The
+# MIM array hangs under their vss rail on the axis, with OTA3 and OTA4 on
+# either side of it in rows of their own, turned upside down so that their
+# nmos rows share the same rail.
+set gap 400
+set x 0
+set blockx {}
+foreach inst {ota1 hold ota2} {
+    dict set blockx $inst [list $x [expr {$x + $blockwidth($inst)}]]
+    incr x [expr {$blockwidth($inst) + $gap}]
+}
+lassign [dict get $blockx hold] hx1 hx2
+set axis [expr {($hx1 + $hx2) / 2}]
+set arrayhalf [expr {5 * 2320 / 2 + 1156}]
+set x3 [expr {$axis - $arrayhalf - 1000}]
+dict set blockx ota3 [list [expr {$x3 - $blockwidth(ota3)}] $x3]
+dict set blockx ota4 [list [expr {2 * $axis - $x3}] [expr {2 * $axis - $x3 + $blockwidth(ota4)}]]
+set main {ota1 hold ota2}
 
 # ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
-load core
-set gap 400
-set Yn 0
-set pins {}
-set x 0
-set blockx {}
-foreach b $blocks {
-    lassign $b inst kind portmap dir
-    dict set blockx $inst [list $x [expr {$x + $blockwidth($inst)}]]
-    incr x [expr {$blockwidth($inst) + $gap}]
-}
-set xend [expr {$x - $gap}]
-lassign [dict get $blockx hold] hx1 hx2
-set axis [expr {($hx1 + $hx2) / 2}]
-
-proc place_row {row Yedge sy rail railnear_global} {
-    global blocks blockx pins
+proc place_row {insts row Yedge sy rail railnear_global} {
+    global blocks blockx
+    set pins {}
     foreach b $blocks {
         lassign $b inst kind portmap dir
+        if {$inst ni $insts} continue
         global ${kind}_$row
         lassign [dict get $blockx $inst] bx1 bx2
         set cursor [expr {$dir > 0 ? $bx1 : $bx2}]
@@ -390,101 +401,17 @@ proc place_row {row Yedge sy rail railnear_global} {
             lappend pins {*}[place_device $info $fr $X0 $Y0 $dir $sy $d $g $s $rail $railnear]
         }
     }
+    return $pins
 }
 
-# nmos row below the channel, vss rail under it
-set railn [expr {$Yn - $depth(n)}]
-place_row n $Yn 1 vss $railn
-set pinsn $pins
-
-# pmos pins first drawn in a scratch cell, for their places only
-set pins {}
-load scratch
-place_row p 0 -1 vdd 10000
-set pinsp $pins
-load core
-cellname delete scratch
-
-# ----------------------------------------------------------------------------
-# Channel tracks
-# ----------------------------------------------------------------------------
-# Each net spans its own pins only and takes the lowest free track, left
-# edge first. v1 sits lowest for the metal4 riser of C1 and v2 highest; an
-# empty track on the inner side of each keeps the two outputs of the
-# resonator apart, since their coupling upsets the quadrature.
-set xl -400
-set xr [expr {$xend + 400}]
-set span [dict create v1 [list [expr {$axis - 3000}] [expr {$axis + 3000}]] \
-                      v2 [list [expr {$axis - 3000}] [expr {$axis + 3000}]]]
-foreach pin [concat $pinsn $pinsp] {
-    lassign $pin x y net
-    if {[dict exists $span $net]} {
-        lassign [dict get $span $net] a b
-        dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-    } else { dict set span $net [list $x $x] }
+# pmos pins drawn in a scratch cell first, for their places only
+proc pmos_pins {insts s} {
+    load scratch
+    set pins [place_row $insts p 0 [expr {-$s}] vdd [expr {10000 * $s}]]
+    load core
+    cellname delete scratch
+    return $pins
 }
-set order {}
-dict for {net ab} $span {
-    if {$net ni {v1 v2}} { lappend order [list $net {*}$ab] }
-}
-set track [dict create v1 0]
-set top 1
-foreach item [lsort -integer -index 1 $order] {
-    lassign $item net a b
-    for {set t 2} {1} {incr t} {
-        if {![info exists trackend($t)] || $trackend($t) + 160 < $a} break
-    }
-    dict set track $net $t
-    set trackend($t) $b
-    set top [expr {max($top, $t)}]
-}
-dict set track v2 [expr {$top + 2}]
-set ntracks [expr {$top + 3}]
-proc trackY {t} { global Yn ; return [expr {$Yn + 140 + $t * 160}] }
-set yT [trackY [expr {$ntracks - 1}]]
-set Yp [expr {$yT + 400}]
-set ypad [expr {$yT + 200}]
-
-# track wires, ports labelled at their left ends
-dict for {net ab} $span {
-    lassign $ab a b
-    set y [trackY [dict get $track $net]]
-    rect metal3 [expr {$a - 80}] [expr {$y - 40}] [expr {$b + 80}] [expr {$y + 40}]
-    if {$net in $ports} {
-        box values [expr {$a - 80}] [expr {$y - 40}] $a [expr {$y + 40}]
-        label $net c metal3
-        port make
-    }
-}
-
-# nmos drops
-foreach pin $pinsn {
-    lassign $pin x y net
-    set yc [trackY [dict get $track $net]]
-    rect metal2 [expr {$x - 26}] $y [expr {$x + 26}] $yc
-    via2 $x $yc
-}
-
-# pmos drops: metal2 down to a pad above the tracks, metal4 on to the track
-set m4used {}
-foreach pin $pinsp {
-    lassign $pin x y net
-    set yc [trackY [dict get $track $net]]
-    rect metal2 [expr {$x - 26}] $Yp [expr {$x + 26}] $ypad
-    via2 $x $ypad
-    via3 $x $ypad
-    rect metal3 [expr {$x - 40}] [expr {$yT + 100}] [expr {$x + 40}] [expr {$yT + 240}]
-    rect metal4 [expr {$x - 40}] $ypad [expr {$x + 40}] $yc
-    via3 $x $yc
-    lappend m4used [list $x $yc]
-}
-
-# ----------------------------------------------------------------------------
-# pmos row over the channel, vdd rail over it
-# ----------------------------------------------------------------------------
-set railp [expr {$Yp + $depth(p)}]
-set pins {}
-place_row p $Yp -1 vdd $railp
 
 proc rail {y1 y2 x1 x2 tap tapc} {
     rect metal1 $x1 $y1 $x2 $y2
@@ -494,13 +421,181 @@ proc rail {y1 y2 x1 x2 tap tapc} {
     rect locali [expr {$x1 + 20}] [expr {$yc - 17}] [expr {$x2 - 20}] [expr {$yc + 17}]
     rect viali  [expr {$x1 + 40}] [expr {$yc - 17}] [expr {$x2 - 40}] [expr {$yc + 17}]
 }
+
+# ----------------------------------------------------------------------------
+# Rows and channel of one group
+# ----------------------------------------------------------------------------
+# s = 1 puts the channel over the nmos row, -1 under it. Yn is the nmos
+# row's channel-side edge, railn the channel-side edge of its vss rail.
+# Each net spans its own pins only. The nets in reserved take the tracks
+# next to the nmos row in that order ("-" leaves one empty), so that risers
+# from the far side cross only the pmos drops of these nets. The others
+# take the lowest free track, left edge first. In the main channel v2 sits
+# highest, and the empty tracks beside v1 and v2 keep the two outputs of
+# the resonator apart, since their coupling upsets the quadrature. Extra
+# pins are risers from elsewhere, as {x net}.
+proc group {insts Yn railn s main reserved extra} {
+    global ports
+    upvar #0 track_$main track m4used_$main m4used
+    set pinsn [place_row $insts n $Yn $s vss $railn]
+    set pinsp [pmos_pins $insts $s]
+
+    set span {}
+    if {$main eq "main"} {
+        global axis
+        set span [dict create v1 [list [expr {$axis - 3000}] [expr {$axis + 3000}]] \
+                              v2 [list [expr {$axis - 3000}] [expr {$axis + 3000}]]]
+    }
+    foreach pin [concat $pinsn $pinsp $extra] {
+        set x [lindex $pin 0] ; set net [lindex $pin end]
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] a b
+            dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else { dict set span $net [list $x $x] }
+    }
+    set order {}
+    dict for {net ab} $span {
+        if {$net ni $reserved && ($main ne "main" || $net ne "v2")} { lappend order [list $net {*}$ab] }
+    }
+    set track {}
+    set first [llength $reserved]
+    set top 0
+    foreach net $reserved t [lsearch -all $reserved *] {
+        if {[dict exists $span $net]} { dict set track $net $t ; set top $t }
+    }
+    foreach item [lsort -integer -index 1 $order] {
+        lassign $item net a b
+        for {set t $first} {1} {incr t} {
+            if {![info exists trackend($t)] || $trackend($t) + 260 < $a} break
+        }
+        dict set track $net $t
+        set trackend($t) $b
+        set top [expr {max($top, $t)}]
+    }
+    if {$main eq "main"} { dict set track v2 [expr {$top + 2}] ; incr top 2 }
+    set yT [expr {$Yn + $s * (140 + $top * 160)}]
+    set Yp [expr {$yT + $s * 400}]
+    set ypad [expr {$yT + $s * 200}]
+
+    # track wires, ports of the main channel labelled at their left ends
+    dict for {net ab} $span {
+        lassign $ab a b
+        set y [trackY $Yn $s [dict get $track $net]]
+        rect metal3 [expr {$a - 80}] [expr {$y - 40}] [expr {$b + 80}] [expr {$y + 40}]
+        if {$main eq "main" && $net in $ports} {
+            box values [expr {$a - 80}] [expr {$y - 40}] $a [expr {$y + 40}]
+            label $net c metal3
+            port make
+        }
+    }
+
+    # nmos drops
+    foreach pin $pinsn {
+        lassign $pin x y net
+        set yc [trackY $Yn $s [dict get $track $net]]
+        rect metal2 [expr {$x - 26}] $y [expr {$x + 26}] $yc
+        via2 $x $yc
+    }
+
+    # pmos drops: metal2 to a pad beyond the tracks, metal4 on to the track
+    set m4used {}
+    foreach pin $pinsp {
+        lassign $pin x y net
+        set yc [trackY $Yn $s [dict get $track $net]]
+        rect metal2 [expr {$x - 26}] $Yp [expr {$x + 26}] $ypad
+        via2 $x $ypad
+        via3 $x $ypad
+        rect metal3 [expr {$x - 40}] [expr {$yT + $s * 100}] [expr {$x + 40}] [expr {$yT + $s * 240}]
+        rect metal4 [expr {$x - 40}] $ypad [expr {$x + 40}] $yc
+        via3 $x $yc
+        lappend m4used [list $x $yc]
+    }
+
+    # pmos row, vdd rail and well
+    set railp [expr {$Yp + $s * [depth $insts p]}]
+    place_row $insts p $Yp [expr {-$s}] vdd $railp
+    set xs {}
+    foreach pin [concat $pinsn $pinsp] { lappend xs [lindex $pin 0] }
+    set xl [expr {[tcl::mathfunc::min {*}$xs] - 400}]
+    set xr [expr {[tcl::mathfunc::max {*}$xs] + 400}]
+    rail $railp [expr {$railp + $s * 200}] $xl $xr nsubdiff nsubdiffcont
+    rect nwell [expr {$xl - 100}] [expr {$Yp - $s * 100}] [expr {$xr + 100}] [expr {$railp + $s * 300}]
+    return [dict create railp $railp xl $xl xr $xr pinsp $pinsp span $span]
+}
+proc trackY {Yn s t} { return [expr {$Yn + $s * (140 + $t * 160)}] }
+
+# ----------------------------------------------------------------------------
+# Groups
+# ----------------------------------------------------------------------------
+set Yn 0
+set railn [expr {$Yn - [depth $main n]}]
+set Ylow [expr {$railn - 200 - [depth {ota3 ota4} n]}]
+
+# risers of OTA3 and OTA4 to the main channel in metal4, clear of the
+# pmos drops of the reserved nets in both channels and inside their blocks
+set damped {vref vdamp vcn vcp}
+set reserve_main [list v1 - {*}$damped]
+set pinsp [concat [pmos_pins $main 1] [pmos_pins {ota3 ota4} -1]]
+set taken {}
+proc clear {x} {
+    global pinsp taken reserve_main
+    foreach pin $pinsp {
+        if {[lindex $pin 2] in [concat $reserve_main v2] && abs([lindex $pin 0] - $x) < 200} { return 0 }
+    }
+    foreach t $taken { if {abs($t - $x) < 200} { return 0 } }
+    return 1
+}
+foreach inst {ota3 ota4} step {20 -20} {
+    lassign [dict get $blockx $inst] bx1 bx2
+    set x [expr {$step > 0 ? $bx1 + 400 : $bx2 - 400}]
+    foreach net $damped {
+        while {![clear $x]} { incr x $step }
+        if {$x < $bx1 + 400 || $x > $bx2 - 400} { error "no room for the risers of $inst" }
+        lappend taken $x
+        lappend damp($inst) [list $x $net]
+    }
+}
+
+set low3 [group ota3 $Ylow [expr {$railn - 200}] -1 low3 [list v1 - {*}$damped] $damp(ota3)]
+set low4 [group ota4 $Ylow [expr {$railn - 200}] -1 low4 [list v2 - {*}$damped] $damp(ota4)]
+set mainrows [group $main $Yn $railn 1 main $reserve_main [concat $damp(ota3) $damp(ota4)]]
+set m4used $m4used_main
+
+foreach inst {ota3 ota4} low [list low3 low4] {
+    foreach riser $damp($inst) {
+        lassign $riser x net
+        set y1 [trackY $Ylow -1 [dict get [set track_$low] $net]]
+        set y2 [trackY $Yn 1 [dict get $track_main $net]]
+        via3 $x $y1
+        via3 $x $y2
+        rect metal4 [expr {$x - 40}] $y1 [expr {$x + 40}] $y2
+        lappend m4used [list $x $y2]
+    }
+}
+
+# vss rail across everything, vdd of the lower rows up in metal5 at both ends
+set xl [expr {min([dict get $mainrows xl], [dict get $low3 xl])}]
+set xr [expr {max([dict get $mainrows xr], [dict get $low4 xr])}]
 rail [expr {$railn - 200}] $railn $xl $xr psubdiff psubdiffcont
-rail $railp [expr {$railp + 200}] $xl $xr nsubdiff nsubdiffcont
-rect nwell [expr {$xl - 100}] [expr {$Yp - 100}] [expr {$xr + 100}] [expr {$railp + 300}]
+set railp [dict get $mainrows railp]
+foreach low [list $low3 $low4] x [list [expr {$xl - 400}] [expr {$xr + 400}]] {
+    set yl [expr {[dict get $low railp] - 100}]
+    set yh [expr {$railp + 100}]
+    rect metal1 $x [expr {$yh - 100}] [expr {$x < $axis ? [dict get $mainrows xl] : [dict get $mainrows xr]}] [expr {$yh + 100}]
+    rect metal1 $x [expr {$yl - 100}] [expr {$x < $axis ? [dict get $low xl] : [dict get $low xr]}] [expr {$yl + 100}]
+    foreach y [list $yl $yh] {
+        rect metal3 [expr {$x - 80}] [expr {$y - 80}] [expr {$x + 80}] [expr {$y + 80}]
+        via1 $x $y
+        via2 $x $y
+        via3 $x $y
+        via4 $x $y
+    }
+    rect metal5 [expr {$x - 180}] $yl [expr {$x + 180}] $yh
+}
 box values $xl [expr {$railn - 200}] [expr {$xl + 200}] $railn
 label vss c metal1
 port make
-box values $xl $railp [expr {$xl + 200}] [expr {$railp + 200}]
+box values [dict get $mainrows xl] $railp [expr {[dict get $mainrows xl] + 200}] [expr {$railp + 200}]
 label vdd c metal1
 port make
 
@@ -587,8 +682,8 @@ proc freex {x0 clear ymax} {
     }
     error "no free place for a riser"
 }
-set y1 [trackY [dict get $track v1]]
-set y2 [trackY [dict get $track v2]]
+set y1 [trackY $Yn 1 [dict get $track_main v1]]
+set y2 [trackY $Yn 1 [dict get $track_main v2]]
 lassign $bus(a) a b
 set xa [freex [expr {($a + $b) / 2 - 600}] 200 [expr {$y1 + 300}]]
 rect metal4 [expr {$xa - 40}] [expr {$ya - 150}] [expr {$xa + 40}] $y1
@@ -602,8 +697,34 @@ rect metal5 [expr {min($xb, $a) - 160}] [expr {$yb - 160}] [expr {max($xb, $b) +
 via4 $xb $y2
 via3 $xb $y2
 
+# C1 out to OTA3 and C2 out to OTA4 in metal5, down to track 0 of their rows
+foreach low {low3 low4} inst {ota3 ota4} net {v1 v2} ybus [list $ya $yb] end [list [lindex $bus(a) 0] [lindex $bus(b) 1]] {
+    lassign [dict get $blockx $inst] bx1 bx2
+    set yt [trackY $Ylow -1 0]
+    set x [expr {$inst eq "ota3" ? $bx2 - 400 : $bx1 + 400}]
+    set step [expr {$inst eq "ota3" ? -20 : 20}]
+    while 1 {
+        set ok 1
+        foreach m [set m4used_$low] {
+            lassign $m mx my
+            if {$my >= [trackY $Ylow -1 2] && abs($mx - $x) < 260} { set ok 0 }
+        }
+        foreach t $taken { if {abs($t - $x) < 260} { set ok 0 } }
+        if {$ok} break
+        incr x $step
+    }
+    rect metal5 [expr {min($x, $end) - 180}] [expr {$ybus - 160}] [expr {max($x, $end) + 180}] [expr {$ybus + 160}]
+    rect metal5 [expr {$x - 180}] $yt [expr {$x + 180}] $ybus
+    via4 $x $yt
+    via3 $x $yt
+    lassign [dict get [set $low] span $net] a b
+    rect metal3 [expr {min($x, $a)}] [expr {$yt - 40}] [expr {max($x, $b)}] [expr {$yt + 40}]
+}
+
 select top cell
 puts "core bbox [box values]"
+# the startup cell is never drawn in, but Magic would try to write it
+cellname delete (UNNAMED)
 writeall force
 gds write core
 quit -noprompt
