@@ -4,6 +4,7 @@
 LAYOUT_BUILD := $(BUILD)/layout
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_LYP  := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+KLAYOUT_DRC  := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 
 .PHONY: layout layout-check layout-png
 
@@ -35,11 +36,19 @@ $(LAYOUT_BUILD)/core.spice: $(LAYOUT_BUILD)/core.gds layout/check.tcl
 	    | awk '!($$4 ~ /cap_mim/ && $$2 == $$3)' > $@
 	@test -s $@
 
-layout-check: $(LAYOUT_BUILD)/core.spice $(LAYOUT_BUILD)/core_schematic.spice
+# the kit's KLayout deck, front and back end and grid, on one thread
+$(LAYOUT_BUILD)/klayout_drc.xml: $(LAYOUT_BUILD)/core.gds
+	cd $(LAYOUT_BUILD) && klayout -b -rd input=core.gds -rd top_cell=core \
+	    -rd report=klayout_drc.xml -rd feol=true -rd beol=true -rd offgrid=true \
+	    -rd thr=1 -r $(KLAYOUT_DRC) > klayout_drc.log 2>&1
+
+layout-check: $(LAYOUT_BUILD)/core.spice $(LAYOUT_BUILD)/core_schematic.spice $(LAYOUT_BUILD)/klayout_drc.xml
 	cd $(LAYOUT_BUILD) && netgen -batch lvs "core.spice core" \
 	    "core_schematic.spice core" $(CURDIR)/layout/netgen_setup.tcl lvs.log > netgen.log 2>&1
-	@cat $(LAYOUT_BUILD)/core.drc
+	@echo "Magic DRC $$(head -1 $(LAYOUT_BUILD)/core.drc)"
+	@echo "KLayout DRC errors $$(grep -c '<item>' $(LAYOUT_BUILD)/klayout_drc.xml)"
 	@grep -q '^errors 0$$' $(LAYOUT_BUILD)/core.drc
+	@! grep -q '<item>' $(LAYOUT_BUILD)/klayout_drc.xml
 	@grep -E 'Netlists match|Netlists do not match|Cells have no pins' $(LAYOUT_BUILD)/lvs.log | tail -2
 	@grep -q 'Final result: Circuits match uniquely' $(LAYOUT_BUILD)/lvs.log
 

@@ -75,9 +75,10 @@ open row is listed with its reason in signoff/pending.
 
 ## Use
 
-    make sim        # wake-up from power-down at the typical corner
-    make check      # build, tests, sign-off, open items
-    make crossings  # block benches at the corner crossings, outside CI
+    make sim           # wake-up from power-down at the typical corner
+    make check         # build, tests, sign-off, open items
+    make crossings     # block benches at the corner crossings, outside CI
+    make layout-check  # drawn core: Magic and KLayout DRC, netgen LVS
 
 `make` builds every view into build/: the xschem netlists of the leaf
 blocks, the synthesised sequencer, its Icarus image for ngspice's d_cosim
@@ -90,8 +91,9 @@ signoff/pending, which `make check` prints.
 ## Tools
 
 ngspice 45 with d_cosim and Icarus Verilog, xschem, Yosys, OpenROAD,
-Tcl 8.6 with tcllib, and the sky130A kit under $PDK_ROOT. .ci/run
-installs the Debian packages that the checks use and runs `make check`.
+Tcl 8.6 with tcllib, Magic, netgen and KLayout for the drawn core, and
+the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages that
+the checks use and runs `make check`.
 
 ## Layout of the repository
 
@@ -101,7 +103,8 @@ installs the Debian packages that the checks use and runs `make check`.
 | spice/ | core, borquad_analog, borquad and the sequencer shell |
 | rtl/ | wake-up sequencer in SystemVerilog |
 | flow/ | synthesis and netlist scripts of the sequencer |
+| layout/ | Magic script of the drawn core, its checks and its picture |
 | benches/ | ngspice decks, their Tcl post scripts, the trim search |
 | signoff/ | sign-off configuration, locked limits, open items, the crossings configuration |
-| doc/ | datasheet, design review record, design failures, attempts on open rows, corner crossings, CI budget |
+| doc/ | datasheet, design review record, design failures, attempts on open rows, corner crossings, CI budget, drawn core |
 | tests/ | tcltest tests, their cases and the planted faults |
