@@ -19,8 +19,8 @@ all: netlists
 sim: all
 	signoff sim signoff/borquad.toml wake --corner tt
 
-# build, tests, sign-off, open items
-check: all test signoff
+# build, tests, drawn core checks, sign-off, open items
+check: all test layout-check signoff
 
 signoff: all
 	@status=0; for config in signoff/*.toml; do \

@@ -12,8 +12,9 @@ DRC and LVS, but its parasitics have not yet been simulated.
 
 ``make layout`` draws the cell into build/layout (GDS and .mag files),
 ``make layout-check`` runs both DRC decks and the LVS match, and
-``make layout-png`` redraws the picture below. Nothing under build/ is
-committed.
+``make layout-png`` redraws the picture below. ``make check``, and with it
+CI, runs ``make layout-check`` before the sign-off. Nothing under build/
+is committed.
 
 1 Floorplan
 ===========
@@ -141,13 +142,29 @@ the device itself, so that 36 fF of the figure for v1 and for v2 is this
 fringe. It may count again part of the kit model's perimeter term. The
 wire loads in spice/borquad_analog.spice assume 12 fF on v1 and on v2.
 
-5 Open points
+5 Layout fault
+==============
+
+The sign-off's fault c2_unit_as_c1 applies tests/faults/c2_unit_as_c1.patch
+to a copy of the project. The patch draws one unit of C2 in the lower row
+of the array as a unit of C1, in a column that holds C2 above it, a slip
+in the array's pattern. The riser of that unit runs up the column past
+the C2 unit, and in Magic's extraction all eight units then lie on one
+net, so v1 and v2 are shorted and ``make layout-check``
+fails with netlists that do not match (104 against 105 devices after
+merging). Both DRC decks still pass on that layout.
+
+6 Open points
 =============
 
-The extracted netlist has not been simulated, so the shift of frequency
-and quadrature from these loads is not known. The cell has no LEF and no
+The extracted netlist has not been simulated. As a first estimate, the
+sign-off deck of the wake bench at tt, 40 uA was run in ngspice with the
+wire loads of v1 and v2 raised from 12 fF to the extracted 98.6 and
+102.3 fF: the macro ran at 61.1 MHz against 67.3 MHz on the schematic,
+with every figure of that run inside the limits of the wake rows. The Ib values of the quad
+bench and the size of C1 and C2 must be set again on the extracted view. The cell has no LEF and no
 density fill, and antenna rules were not run. The signal ports lie on
 their tracks inside the channels rather than at the cell's edge. The
 array reaches below the lower rows, so the cell's outline is not yet
-filled. The cell is not listed in any sign-off configuration, since a
-configuration of its own would need a specification row.
+filled. The cell is not yet listed in the sign-off configuration with its layout
+and parasitics, and it has no configuration of its own.

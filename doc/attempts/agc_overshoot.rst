@@ -112,5 +112,32 @@ ff_hot          1.037         1.025-1.033 /    0.84 /    0.72 /     0.88 / 1.13
 ==============  ============  ===============  ========  =========  ============
 
 ready rose 1.73 us after en in every run. The change is in the product.
-The other benches (quad, tune, power, the crossings) were not rerun with
-it.
+The whole sign-off run after it and the wake and tune benches at the
+crossings (Corner crossings, sections 7 and 8) ran with it.
+
+3 Loop damping
+==============
+
+The agc block check (make agc-check, outside CI) runs the amplitude loop
+on the core with a stand-in detector that reads the four-phase maximum
+about 2 ns late, and cuts the regulated level by 10%. The overshoot of
+that small step stands in for the loop's phase margin, and the check
+fails above 15%. The table below gives it before and after the change
+(ngspice through make agc-check, tt, ss and ff corners of the check).
+
+========  ================  ================  ================
+Corner    20 uA before,     40 uA before,     80 uA before,
+          after (%)         after (%)         after (%)
+========  ================  ================  ================
+tt        12.4, 0.02        8.3, 0.02         9.7, 0.32
+ss        23.9, 2.3         15.3, 1.3         14.5, 2.5
+ff        0.02, 0.29        1.4, 0.07         3.8, 0.07
+========  ================  ================  ================
+
+The doubled proportional path puts the crossover further above the
+integral zero, where the phase is higher, and the detector's delay is
+still small against it. No loop gain was simulated. The same check's Ib
+step case, which doubles every bias current of its ideal stand-in bias
+at once, fails before and after the change (99 to 248% overshoot, and
+the vdamp range at ff, 20 uA); the step bench on the whole circuit,
+with the real bias block, meets the row.
