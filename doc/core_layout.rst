@@ -161,10 +161,11 @@ The extracted netlist has not been simulated. As a first estimate, the
 sign-off deck of the wake bench at tt, 40 uA was run in ngspice with the
 wire loads of v1 and v2 raised from 12 fF to the extracted 98.6 and
 102.3 fF: the macro ran at 61.1 MHz against 67.3 MHz on the schematic,
-with every figure of that run inside the limits of the wake rows. The Ib values of the quad
-bench and the size of C1 and C2 must be set again on the extracted view. The cell has no LEF and no
-density fill, and antenna rules were not run. The signal ports lie on
-their tracks inside the channels rather than at the cell's edge. The
-array reaches below the lower rows, so the cell's outline is not yet
-filled. The cell is not yet listed in the sign-off configuration with its layout
-and parasitics, and it has no configuration of its own.
+with every figure of that run inside the limits of the wake rows. The Ib
+values of the quad bench and the size of C1 and C2 must be set again on
+the extracted view. The cell has no LEF and no density fill, and antenna
+rules were not run. The signal ports lie on their tracks inside the
+channels rather than at the cell's edge. The array reaches below the
+lower rows, so the cell's outline is not yet filled. The cell is not yet
+listed in the sign-off configuration with its layout and parasitics, and
+it has no configuration of its own.
