@@ -60,8 +60,9 @@ which includes the sign-off configuration and adds the corners below.
 
 The benches below were run one at a time on 3 cores at each of the five
 crossings. Between them they hold every cell of the macro. The wall
-times were taken while other simulations shared the machine. The step,
-tune, quad, power and pdn benches were not run at the crossings.
+times were taken while other simulations shared the machine. The tune
+bench was run at two crossings (section 8). The step, quad, power and
+pdn benches were not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -531,10 +532,12 @@ ff_cold_high), so the DAC stays monotonic.
 ======================
 
 The wake bench starts the whole macro from power-down with the sequencer
-acting, at the untrimmed code 35, and gave the figures below. Every wake
-row is met at every crossing. The slowest amplitude settling is 1.13 us
-at ff_rc_high, 20 uA, and ready rises at least 0.60 us after amplitude
-and frequency have settled. The row function_tt was judged there too,
+acting, at the untrimmed code 35, and gave the figures below. They were
+taken again after the proportional path of the AGC was doubled (AGC step
+overshoot attempts, section 2), on 2 cores a run. Every wake row is met
+at every crossing. The slowest amplitude settling is 1.30 us at
+ff_rc_high, 20 uA, and ready rises at least 0.43 us after amplitude and
+frequency have settled. The row function_tt was judged there too,
 on the same figure as function, and is met.
 
 .. list-table::
@@ -549,11 +552,11 @@ on the same figure as function, and is met.
      - ff_rc_high
    * - ready_ratio, 40 uA
      - 0.85 to 1.15
-     - 1.066
+     - 1.065
      - 0.995
      - 0.995
-     - 1.081
-     - 1.014
+     - 1.080
+     - 1.013
    * - ipk_ratio, 20 uA
      - 0.85 to 1.15
      - 1.073 to 1.078
@@ -563,60 +566,60 @@ on the same figure as function, and is met.
      - 1.001 to 1.007
    * - ipk_ratio, 40 uA
      - 0.85 to 1.15
-     - 1.063 to 1.069
+     - 1.062 to 1.068
      - 0.991 to 1.000
      - 0.990 to 0.999
-     - 1.075 to 1.084
+     - 1.074 to 1.084
      - 1.010 to 1.016
    * - ipk_ratio, 80 uA
      - 0.85 to 1.15
-     - 1.027 to 1.035
-     - 0.992 to 1.003
-     - 0.966 to 0.974
-     - 1.070 to 1.083
-     - 0.999 to 1.006
+     - 1.025 to 1.033
+     - 0.991 to 1.002
+     - 0.964 to 0.973
+     - 1.069 to 1.082
+     - 0.998 to 1.005
    * - t_amp_us, 20 uA
      - at most 2
-     - 0.98
-     - 0.69
-     - 0.82
-     - 0.76
-     - 1.13
+     - 0.85
+     - 0.71
+     - 0.88
+     - 0.67
+     - 1.30
    * - t_amp_us, 40 uA
      - at most 2
-     - 0.86
-     - 0.69
      - 0.80
-     - 0.68
-     - 1.04
+     - 0.70
+     - 0.72
+     - 0.67
+     - 0.98
    * - t_amp_us, 80 uA
      - at most 2
-     - 0.70
-     - 0.67
-     - 0.69
-     - 0.84
-     - 1.00
+     - 0.77
+     - 0.64
+     - 0.71
+     - 0.85
+     - 0.87
    * - t_freq_us, 20 uA
      - at most 2
-     - 0.68
-     - 0.60
-     - 0.66
+     - 0.79
+     - 0.62
+     - 0.77
      - 0.54
-     - 1.04
+     - 1.17
    * - t_freq_us, 40 uA
      - at most 2
-     - 0.61
-     - 0.53
+     - 0.63
+     - 0.58
+     - 0.62
      - 0.60
-     - 0.65
      - 0.95
    * - t_freq_us, 80 uA
      - at most 2
      - 0.53
-     - 0.59
+     - 0.55
      - 0.53
-     - 0.88
-     - 0.75
+     - 0.91
+     - 0.78
    * - ready_us, 20 uA
      - at most 2
      - 1.73
@@ -640,29 +643,29 @@ on the same figure as function, and is met.
      - 1.73
    * - ready_margin_us, 20 uA
      - at least 0
-     - 0.74
-     - 1.04
-     - 0.91
-     - 0.97
-     - 0.60
+     - 0.88
+     - 1.02
+     - 0.85
+     - 1.06
+     - 0.43
    * - ready_margin_us, 40 uA
      - at least 0
-     - 0.87
-     - 1.04
-     - 0.92
-     - 1.05
-     - 0.69
+     - 0.93
+     - 1.03
+     - 1.00
+     - 1.06
+     - 0.75
    * - ready_margin_us, 80 uA
      - at least 0
-     - 1.03
-     - 1.05
-     - 1.04
-     - 0.85
-     - 0.73
+     - 0.96
+     - 1.09
+     - 1.02
+     - 0.82
+     - 0.86
    * - freq_mhz, 20 uA
      -
      - 28.4
-     - 50.6
+     - 50.5
      - 35.2
      - 45.4
      - 30.5
@@ -677,7 +680,7 @@ on the same figure as function, and is met.
      -
      - 92.7
      - 153.8
-     - 106.6
+     - 106.7
      - 139.8
      - 95.9
    * - function
@@ -727,10 +730,49 @@ The untrimmed frequency at 40 uA runs from 52.4 MHz (ss_hot_low) to
 90.3 MHz (ff_cold_high). Trimming it to 70.7 MHz takes 35% up at
 ss_hot_low, where the dac bench gives a span up of 48.4% at 20 uA and
 39.6% at 80 uA, and 22% down at ff_cold_high, against a span down of
-35.3 to 39.0%. The tune bench, which runs the
-trim and judges freq_low and freq_high, was not run at the crossings.
+35.3 to 39.0%. The tune bench, which runs the trim, is in section 8.
 
-8 Rows missed
+8 Trimmed frequency
+===================
+
+The tune bench was run, after the AGC change, at the two crossings that
+bound the trimmed frequency: ss_hot_low, with the lowest gm, for
+freq_high, and ff_cold_high, with the highest, for freq_low (signoff
+sim, tune, schematic). Both rows are met with margin, as the table
+below gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot_low
+     - ff_cold_high
+   * - code at 40 uA
+     -
+     - 57
+     - 17
+   * - f_trim_mhz, 40 uA
+     -
+     - 70.86
+     - 71.06
+   * - f_low_mhz, 20 uA
+     - at most 50
+     - 38.86
+     - 39.19
+   * - f_high_mhz, 80 uA
+     - at least 100
+     - 119.03
+     - 123.64
+   * - untrimmed_err_pct
+     -
+     - -25.96
+     - 27.70
+
+The tune bench was not run at the other three crossings, and step, quad,
+power and pdn were not run at any crossing.
+
+9 Rows missed
 =============
 
 The rows below miss at one crossing or more. Each entry gives the worst
@@ -768,7 +810,8 @@ figure at that crossing.
      - 0.035 (20 uA)
      - 0.040 (20 uA)
 
-All other rows of the five benches are met at every crossing.
+All other rows of the five benches are met at every crossing, and the
+tune rows at the two crossings where it ran.
 
 The crossings do not count as closed. Three block rows miss at every
-crossing, and the step, tune and quad benches were not run there.
+crossing, and the step and quad benches were not run there.
