@@ -11,9 +11,9 @@ from 50 to 100 MHz by a bias current Ib of 20 to 80 uA and trimmed by a
 apart. A current-mode AGC holds the peak output current of the
 integrators at 0.222 Ib through a four-phase MAX detector, and a wake-up
 sequencer brings the macro from power-down to a settled output and
-asserts ready. The figures in section 5 come from the schematic netlists;
-the core is not drawn yet, and the rows that are still open are listed in
-the README.
+asserts ready. The figures in section 5 come from the schematic netlists.
+The core is drawn (section 6) but its extraction is not yet simulated,
+and the rows that are still open are listed in the README.
 
 2 Pins
 ======
@@ -129,3 +129,22 @@ from 20 or 40 uA to twice that the amplitude overshoots by at most 16.8%
 of the step (ff_hot, 40 uA) and settles within 0.38 us (signoff sim,
 step, schematic, with the AGC proportional gain of AGC step overshoot
 attempts, section 2, which the table above predates).
+
+6 Layout
+========
+
+The core (OTA1 to OTA4, C1, C2 and the hold network) is drawn in Magic
+from the kit's devices by layout/core.tcl. It measures 206.2 by 94.8 um
+(19,552 um2). C1 and C2 are eight MIM units in a common-centroid array
+ringed by dummies, and OTA2 and OTA4 are the mirror images of OTA1 and
+OTA3 about the array's axis. The layout is clean in Magic's full rules
+and in the kit's KLayout deck and matches the schematic in netgen
+(``make layout-check``, run by ``make check``). Its extraction puts about
+100 fF of wiring on each of v1 and v2, against 12 fF in the schematic's
+wire loads, which lowers the frequency by about 9% at tt, 40 uA by a
+first estimate (Drawn core, section 6). The rest of the macro (bias,
+trim DAC, detector, AGC, buffers and sequencer) is not drawn.
+
+.. figure:: core_layout.png
+
+   Drawn core (``make layout-png``).

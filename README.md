@@ -103,10 +103,10 @@ the checks use and runs `make check`.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: ota_main, ota_damp, maxdet, agc, bias, trimdac, obuf; ota_main, trimdac, agc and ota_damp are written by Tcl scripts (`make schematics`) |
+| xschem/ | leaf schematics: ota_main, ota_damp, maxdet, agc, bias, trimdac, obuf; all but maxdet are written by Tcl scripts (`make schematics`) |
 | spice/ | core, borquad_analog, borquad and the sequencer shell |
 | rtl/ | wake-up sequencer in SystemVerilog |
-| flow/ | synthesis and netlist scripts of the sequencer |
+| flow/ | synthesis, netlist and OpenROAD flow scripts of the sequencer, its constraints |
 | layout/ | Magic script of the drawn core, its checks and its picture |
 | benches/ | ngspice decks, their Tcl post scripts, the trim search |
 | signoff/ | sign-off configuration, locked limits, open items, the crossings configuration |
