@@ -89,8 +89,9 @@ window is flat: it then gives 38.8 to 39.4 MHz at 20 uA and 119.7 to
 5 Characteristics
 =================
 
-The figures below come from one sign-off run on the schematic netlists,
-at the typical corner (tt, 1.8 V, 27 C) unless the row says otherwise.
+The figures below come from the sign-off run of the README (.ci/run on a
+clean clone) on the schematic netlists, at the typical corner (tt, 1.8 V,
+27 C) unless the row says otherwise.
 The limits and the worst figures over the corners are in the README.
 
 .. list-table::
@@ -112,23 +113,22 @@ The limits and the worst figures over the corners are in the README.
      - 0.03 to 0.12 deg
      - 20 to 80 uA, no mismatch
    * - Enable to amplitude settled within 10%
-     - 0.70, 0.68, 0.71 us (at most 1.07 us over the corners)
+     - 0.75, 0.71, 0.54 us (at most 1.09 us over the corners)
      - 20, 40, 80 uA
    * - Power at 100 MHz
-     - 2.33 mW
-     - Ib = 65.6 uA, Ib included
+     - 2.31 mW
+     - Ib = 64.8 uA (100.0 MHz), Ib included
    * - Power-down current
      - 0.39 uA
      - ff, 1.98 V, 85 C, clk running, Ib applied
 
 Over 16 mismatch samples at tt the quadrature error is at most
-1.6 degrees at 50 MHz in the 12 samples that give a figure; one sample's
-amplitude loop rings and three run more than 5% from 50 MHz at the
-untrimmed Ib. These rows are open (see the README). After an Ib step
-from 20 or 40 uA to twice that the amplitude overshoots by at most 16.8%
-of the step (ff_hot, 40 uA) and settles within 0.38 us (signoff sim,
-step, schematic, with the AGC proportional gain of AGC step overshoot
-attempts, section 2, which the table above predates).
+2.28 degrees at 50 MHz and 1.86 degrees at 100 MHz in the 11 samples
+that give a figure. Four samples run more than 5% from 50 MHz at the
+untrimmed Ib and one does not oscillate at 50 MHz, so these rows are
+open (see the README). After an Ib step from 20 or 40 uA to twice that
+the amplitude overshoots by at most 16.8% of the step (ff_hot, 40 uA)
+and settles within 0.38 us.
 
 6 Layout
 ========

@@ -113,3 +113,8 @@ Sample  f50 (MHz)   err50 (deg)  f100 (MHz)  err100 (deg)
 The post script reads the 100 MHz record only after the 50 MHz record of
 the same sample passes. Sample 12, whose amplitude loop rang at
 28.8 uA, settles at 28.2 uA.
+
+The whole sign-off run after the AGC change of the AGC step overshoot
+attempts (.ci/run on a clean clone, schematic) gave the same five
+samples without a figure and errors up to 2.28 degrees at 50 MHz
+(sample 16) and 1.86 degrees at 100 MHz (sample 11).

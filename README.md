@@ -28,19 +28,17 @@ releases the core and the AGC together and asserts ready.
 
 The amplitude loop regulates at every corner and Ib that the wake and step
 benches name: the settled peak output current is 1.02 to 1.06 of
-0.222 Ib, the amplitude settles within 1.07 us of en and before ready, and
-an Ib step settles within 0.38 us. The trimmed frequency covers 50 to
-100 MHz at every corner, and the trim DAC, power and power-down rows are
-met at the corners. Open: quadrature over
-mismatch (4 of 16 samples give no figure), one mismatch sample of the
-trim DAC, the detector rows and the OTA excess phase. The figures below
-come from one whole sign-off run (`make check`, 8 cores) of the design at
-commit "Bias reference back at Ib/5; OTA cascode legs in fingers of the
-earlier legs", on the schematic netlists; no block is drawn yet. Every
-open row is listed with its reason in signoff/pending. The two step rows
-come from later runs (signoff sim, step and wake at tt, ss_cold and
-ff_hot, schematic) after the AGC proportional gain was doubled, which
-left every wake row met (AGC step overshoot attempts, section 2).
+0.222 Ib, the amplitude settles within 1.09 us of en and before ready, and
+an Ib step settles within 0.38 us with at most 16.8% overshoot. The
+trimmed frequency covers 50 to 100 MHz at every corner, and the trim
+DAC (also over 16 mismatch samples), power, power-down and sequencer
+rows are met. The core is drawn, DRC clean and LVS matched. Open:
+quadrature over mismatch (5 of 16 samples give no figure), the detector
+rows, the OTA excess phase and the model. The figures below come from
+one run of .ci/run on a clean clone (`make check`, 8 cores) of the
+design at commit "Datasheet: layout section; README folder rows", on the
+schematic netlists. Every open row is listed with its reason in
+signoff/pending.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 |---|---|---|---|---|---|
@@ -50,31 +48,39 @@ left every wake row met (AGC step overshoot attempts, section 2).
 | freq_low, trimmed at 20 uA | at most 50 MHz | 39.4 MHz | ff_hot | 10.6 MHz | met |
 | freq_high, trimmed at 80 uA | at least 100 MHz | 119.7 MHz | ss_cold | 19.7 MHz | met |
 | freq_untrimmed (reported) | | -8.3% | ss_cold | | |
-| quad_50, 16 samples | at most 3 deg | 1.59 deg; 4 samples without a figure | tt sample 10 | | open |
-| quad_100, 16 samples | at most 3 deg | 1.21 deg; the same 4 samples | tt sample 10 | | open |
-| wake_amp | at most 2 us | 1.07 us | ss_cold 20 uA | 0.93 us | met |
-| wake_freq | at most 2 us | 1.02 us | ss_cold 20 uA | 0.98 us | met |
+| quad_50, 16 samples | at most 3 deg | 2.28 deg; 5 samples without a figure | tt sample 16 | | open |
+| quad_100, 16 samples | at most 3 deg | 1.86 deg; the same 5 samples | tt sample 11 | | open |
+| wake_amp | at most 2 us | 1.09 us | ss_cold 20 uA | 0.91 us | met |
+| wake_freq | at most 2 us | 0.99 us | ss_cold 20 uA | 1.01 us | met |
 | agc_settle | at most 2 us | 0.38 us | tt 40 uA | 1.62 us | met |
 | agc_overshoot | at most 30% | 16.8% | ff_hot 40 uA | 13.2% | met |
 | dac_span_up | at least 30% | 36.2% | ss_cold 80 uA | 6.2% | met |
 | dac_span_down | at least 30% | 35.8% | ss_cold 80 uA | 5.8% | met |
 | dac_step | at most 2% | 1.68% | ff_hot 20 uA | 0.32% | met |
 | dac_monotonic | at least 0% | 0.63% | ss_cold 80 uA | 0.63% | met |
-| dac_step_mc, 16 samples | at most 2% | 1415% in sample 6; 1.72% in the other 15 | tt 20 uA | | open |
-| dac_monotonic_mc, 16 samples | at least 0% | -93% in sample 6; 0.43% in the other 15 | tt 20 uA | | open |
-| power at 100 MHz | at most 3.5 mW | 2.33 mW | tt, 65.6 uA | 1.17 mW | met |
+| dac_step_mc, 16 samples | at most 2% | 1.73% | tt 20 uA sample 7 | 0.27% | met |
+| dac_monotonic_mc, 16 samples | at least 0% | 0.42% | tt 20 uA sample 7 | 0.42% | met |
+| power at 100 MHz | at most 3.5 mW | 2.31 mW | tt, 64.8 uA | 1.19 mW | met |
 | pdn, clock running, Ib applied | at most 2 uA | 0.39 uA | ff_hot | 1.61 uA | met |
 | seq_bench, seq_reset | 0 | 0, 0 | Icarus | | met |
-| model_freq, seq_setup, seq_hold, seq_route | | not built | | | open |
+| seq_setup, slow and fast with 5% derate | at least 0 ns | 77.9 ns | OpenROAD flow | 77.9 ns | met |
+| seq_hold, slow and fast with 5% derate | at least 0 ns | 0.20 ns | OpenROAD flow | 0.20 ns | met |
+| seq_route | 0 violations | 0 | OpenROAD flow | | met |
+| model_freq, thd | | not built | | | open |
 | ready_time (project) | at most 2 us | 1.73 us | ss_cold 20 uA | 0.27 us | met |
-| ready_after_settling (project) | at least 0 us | 0.66 us | ss_cold 20 uA | 0.66 us | met |
+| ready_after_settling (project) | at least 0 us | 0.64 us | ss_cold 20 uA | 0.64 us | met |
 | maxdet_mean (project) | 0.95 to 1.05 | 0.866 at 20 uA, 100 MHz; 1.067 at 80 uA, 50 MHz | ff_hot, tt | | open |
 | maxdet_zero (project) | at most 0.02 Ib | 0.040 Ib | ff_hot | -0.020 Ib | open |
 | bias_settle (project) | at most 0.39 us | 0.31 us | ss_cold | 0.08 us | met |
-| bias_ringing (project) | at most 20% | 6.4% | ss_cold | 13.6% | met |
+| bias_ringing (project) | at most 20% | 5.9% | ss_cold | 14.1% | met |
 | ota_copy_dc (project) | at most 1% of Ib | 0.82% | ff_hot 20 uA | 0.18% | met |
 | ota_copy_peak (project) | at most 2% | 1.18% | ss_cold 80 uA | 0.82% | met |
 | ota_excess_phase (project) | 3 to 8 deg | 13.9 deg | ss_cold 80 uA | -5.9 deg | open |
+
+The planted faults ib_switch_on (pdn), seq_clear_on_clock (seq_bench)
+and c2_unit_as_c1 (make layout-check) each fail their check in the same
+run. The block benches and the wake and tune benches were also run at
+the corner crossings, outside CI (doc/crossings.rst).
 
 ## Use
 
