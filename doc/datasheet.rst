@@ -101,7 +101,7 @@ The limits and the worst figures over the corners are in the README.
      - Value
      - Conditions
    * - Peak output current at ready, over 0.222 Ib
-     - 1.053 (1.040 at ss_cold, 1.037 at ff_hot)
+     - 1.053 (1.039 at ss_cold, 1.037 at ff_hot)
      - 40 uA
    * - Settled peak output current, over 0.222 Ib
      - 1.06, 1.06, 1.05
