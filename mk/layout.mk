@@ -51,6 +51,7 @@ layout-check: $(LAYOUT_BUILD)/core.spice $(LAYOUT_BUILD)/core_schematic.spice $(
 	@! grep -q '<item>' $(LAYOUT_BUILD)/klayout_drc.xml
 	@grep -E 'Netlists match|Netlists do not match|Cells have no pins' $(LAYOUT_BUILD)/lvs.log | tail -2
 	@grep -q 'Final result: Circuits match uniquely' $(LAYOUT_BUILD)/lvs.log
+	@! grep -q 'Property errors were found' $(LAYOUT_BUILD)/lvs.log
 
 # ----------------------------------------------------------------------------
 # Picture
