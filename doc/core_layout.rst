@@ -11,7 +11,8 @@ router and no outside generator is used. This is a first cut: it passes
 DRC and LVS, but its parasitics have not yet been simulated.
 
 ``make layout`` draws the cell into build/layout (GDS and .mag files),
-``make layout-check`` runs both DRC decks and the LVS match, and
+``make layout-check`` runs both DRC decks and the LVS match (topology
+and device sizes, which netgen reports as property errors), and
 ``make layout-png`` redraws the picture below. ``make check``, and with it
 CI, runs ``make layout-check`` before the sign-off. Nothing under build/
 is committed.

@@ -558,3 +558,13 @@ L = 0.3 um) must match the main output to about 1% of Ib, which needs
 about four times their gate area (Quadrature samples off frequency,
 section 3) or a detector that does not read DC (MAX detector reading
 attempts, section 4, still carries the copies' DC).
+
+27 LVS passed with a device of the wrong width
+==============================================
+
+``make layout-check`` passed when the drawn width of one output leg of
+ota_main (p1o) was changed from 12 um to 10 um in layout/core.tcl. netgen
+then reports "Circuits match uniquely" and, on the next line, "Property
+errors were found", and the check looked only for the first line. Fix:
+the check also fails on property errors. The same change then fails it,
+and the committed layout still passes.
