@@ -115,6 +115,13 @@ analog that lists only the core and is not committed.
      - signoff run, lvs
      - 19,552 um2 (206.2 um by 94.8 um)
 
+Magic names the 0.35 um high-resistance poly resistor of the hold
+network by its width, so layout/netgen_setup.tcl equates that name with
+the schematic's res_high_po and leaves the resistor's width out of the
+comparison. The width of that one device is therefore not checked by
+``make layout-check``; the sign-off's own lvs run above matched without
+this setup.
+
 The wiring capacitance of the main nets, from the sign-off's pex netlist
 of the extracted layout (capacitance only), is listed below.
 
