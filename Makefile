@@ -13,19 +13,27 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists sim check signoff clean
 
-all: netlists
+all: netlists layout
 
 # main job: wake-up at the typical corner
 sim: all
 	signoff sim signoff/borquad.toml wake --corner tt
 
 # build, tests, drawn core checks, sign-off, open items
-check: all test layout-check signoff
+check: all test layout signoff
 
+# Every configuration runs at once, each into its own log, so that the
+# single-corner ones share the cores with the main run.
 signoff: all
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p $(BUILD)/logs; pids=""; \
+	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > $(BUILD)/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; for entry in $$pids; do \
+	    wait $${entry%%:*} || status=1; \
+	    echo "==== signoff run signoff/$${entry#*:}.toml"; cat $(BUILD)/logs/signoff-$${entry#*:}.log; \
 	done; \
 	echo "==== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -3,7 +3,7 @@ borquad power at 100 MHz
 * power.sp   supply power at 100 MHz, settled, Ib source included
 * ============================================================================
 .include analog.spice
-.param ib=64.8u
+.param ib=58.3u
 
 iset mirror 0 {ib}
 .csparam power_vdd = {vdd}

@@ -3,7 +3,7 @@ borquad quadrature at 50 and 100 MHz
 * quad.sp   quadrature error of out_i and out_q, one mismatch sample
 * ============================================================================
 .include analog.spice
-.param ib=40u ib50=28.2u ib100=64.8u
+.param ib=40u ib50=26.6u ib100=60.7u
 
 iset mirror 0 {ib50}
 .csparam quad_ib100 = {ib100}

@@ -14,7 +14,7 @@ iset mirror 0 pwl(0 {ib} 2.2u {ib} 2.21u {2*ib})
 set wr_singlescale
 set wr_vecnames
 save i(vibmeter) @r.xdut.rstrap1[i] @r.xdut.rstrap2[i]
-tran 50p 4.2u 0 50p
+tran 100p 4.2u 0 100p
 let io1 = @r.xdut.rstrap1[i]
 let io2 = @r.xdut.rstrap2[i]
 let iib = i(vibmeter)

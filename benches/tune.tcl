@@ -12,7 +12,10 @@ namespace eval tune {
     variable bits         6
     variable ib_search    40e-6
     variable ib_low       20e-6
+    variable ib_mid       60e-6
     variable ib_high      80e-6
+    variable unit_share   0.222
+    variable amp_band     0.1
     variable default_body benches/tune_body.sp
     variable ngspice      ngspice
 
@@ -77,6 +80,8 @@ proc tune::write_deck {dir header netlist body} {
         ".csparam tune_tstep = {tune_step}" \
         ".csparam tune_tstop = {tune_stop}" \
         ".csparam tune_tfrom = {tune_from}" \
+        ".csparam tune_fstop = {tune_final_stop}" \
+        ".csparam tune_ffrom = {tune_final_from}" \
         ".end"]
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -156,9 +161,9 @@ proc tune::start {run_dir deck} {
         "source [file tail $deck]"]
 
     # parameters
-    set names {vdd tstep tstop tfrom}
+    set names {vdd tstep tstop tfrom fstop ffrom}
     set output [command "reading the parameters" \
-        [list {echo tune_param $&tune_vdd $&tune_tstep $&tune_tstop $&tune_tfrom}]]
+        [list {echo tune_param $&tune_vdd $&tune_tstep $&tune_tstop $&tune_tfrom $&tune_fstop $&tune_ffrom}]]
     set values {}
     foreach text $output {
         if {[string match "tune_param *" $text]} {
@@ -168,13 +173,14 @@ proc tune::start {run_dir deck} {
     set settings [dict create]
     foreach name $names value $values {
         if {![measure::is_number $value]} {
-            error "cannot read vdd, tune_step, tune_stop and tune_from from the deck"
+            error "cannot read vdd, tune_step, tune_stop, tune_from, tune_final_stop and tune_final_from from the deck"
         }
         dict set settings $name [expr {double($value)}]
     }
     dict with settings {
-        if {!($tstep > 0 && $tfrom >= 0 && $tfrom < $tstop && $vdd > 0)} {
-            error "bad parameters: vdd $vdd, tune_step $tstep, tune_stop $tstop, tune_from $tfrom"
+        if {!($tstep > 0 && $tfrom >= 0 && $tfrom < $tstop && $ffrom >= 0 && $ffrom < $fstop && $vdd > 0)} {
+            error "bad parameters: vdd $vdd, tune_step $tstep, tune_stop $tstop, tune_from $tfrom,\
+                   tune_final_stop $fstop, tune_final_from $ffrom"
         }
     }
 
@@ -211,10 +217,14 @@ proc tune::finish {} {
     }
 }
 
-# One transient at a code and Ib; returns the out_i frequency in MHz.
-proc tune::frequency {ib code} {
+# One transient at a code and Ib. A search run returns the out_i frequency
+# in MHz; a final run is longer and returns a dict of the frequency and the
+# settled peak currents of OTA1 and OTA2 over 0.222 times the ib pin current.
+proc tune::simulate {ib code {final 0}} {
     variable bits
     variable freq_band
+    variable amp_band
+    variable unit_share
     variable settings
     variable run
     variable dir
@@ -225,33 +235,66 @@ proc tune::frequency {ib code} {
     file delete $path
 
     set vdd [dict get $settings vdd]
+    set stop [dict get $settings [expr {$final ? "fstop" : "tstop"}]]
+    set from [dict get $settings [expr {$final ? "ffrom" : "tfrom"}]]
     set lines {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend lines "alter vcode$bit dc=[expr {($code >> $bit) & 1 ? $vdd : 0}]"
     }
     lappend lines \
         "alter iset dc=[format %g $ib]" \
-        "destroy all" \
-        "tran [dict get $settings tstep] [dict get $settings tstop]" \
-        "wrdata $name v(out_i)"
+        "destroy all"
+    if {$final} {
+        lappend lines {save v(out_i) @r.xdut.rstrap1[i] @r.xdut.rstrap2[i] i(vibmeter)}
+    }
+    lappend lines "tran [dict get $settings tstep] $stop"
+    if {$final} {
+        lappend lines \
+            {let io1 = @r.xdut.rstrap1[i]} \
+            {let io2 = @r.xdut.rstrap2[i]} \
+            {let iib = i(vibmeter)} \
+            "wrdata $name v(out_i) io1 io2 iib"
+        set columns {time v(out_i) io1 io2 iib}
+    } else {
+        lappend lines "wrdata $name v(out_i)"
+        set columns {time v(out_i)}
+    }
     command "run $run (code $code, Ib [format %g $ib] A)" $lines
 
     # A transient that stopped early leaves a short record.
-    set data  [measure::load $path {time v(out_i)}]
+    set data  [measure::load $path $columns]
     set times [dict get $data time]
     set end   [lindex $times end]
-    dict with settings {
-        if {$end < $tstop - 0.5 * $tstep} {
-            error "run $run stopped at $end s before tune_stop $tstop s"
-        }
-        set period [measure::flat_period $times [dict get $data v(out_i)] $tfrom $end $freq_band "out_i in run $run"]
+    if {$end < $stop - 0.5 * [dict get $settings tstep]} {
+        error "run $run stopped at $end s before $stop s"
     }
+    set period [measure::flat_period $times [dict get $data v(out_i)] $from $end $freq_band "out_i in run $run"]
     set frequency [expr {1e-6 / $period}]
 
     set runs [open [file join $dir tune_runs.txt] a]
     puts $runs [format "%-4d %-5d %-10g %.6f" $run $code $ib $frequency]
     close $runs
-    return $frequency
+    if {!$final} {
+        return $frequency
+    }
+
+    # settled peaks
+    set pin [expr {abs([measure::mean $times [dict get $data iib] $from $end])}]
+    if {$pin <= 0} {
+        error "no current into ib in run $run"
+    }
+    set ratios {}
+    foreach column {io1 io2} {
+        set what "$column in run $run"
+        set cycles [measure::signal_cycles $times [dict get $data $column] $from $end $what]
+        set peak [measure::flat_peak $cycles $from $end $amp_band $what]
+        lappend ratios [expr {$peak / ($unit_share * $pin)}]
+    }
+    return [dict create frequency $frequency ratios $ratios]
+}
+
+proc tune::frequency {ib code} {
+    return [simulate $ib $code]
 }
 
 # ============================================================================
@@ -278,6 +321,7 @@ proc tune::main {arguments} {
     variable untrimmed
     variable ib_search
     variable ib_low
+    variable ib_mid
     variable ib_high
 
     # options
@@ -320,20 +364,28 @@ proc tune::main {arguments} {
             error [format "code %d gives %.4g MHz at %g A, more than %g%% from the target of %g MHz" \
                        $code $f_trim $ib_search [expr {100 * $trim_band}] $target_mhz]
         }
-        set f_low  [frequency $ib_low $code]
-        set f_high [frequency $ib_high $code]
+        set low  [simulate $ib_low $code 1]
+        set mid  [simulate $ib_mid $code 1]
+        set high [simulate $ib_high $code 1]
     } on error {message options} {
         catch finish
         return -options $options $message
     }
     finish
 
-    return [list \
+    set figures [list \
         f_trim_mhz        $f_trim \
-        f_low_mhz         $f_low \
-        f_high_mhz        $f_high \
+        f_low_mhz         [dict get $low frequency] \
+        f_mid_mhz         [dict get $mid frequency] \
+        f_high_mhz        [dict get $high frequency] \
         code              $code \
         untrimmed_err_pct [expr {100.0 * ($f_untrimmed - $target_mhz) / $target_mhz}]]
+    foreach name {ipk_low_ratio ipk_mid_ratio ipk_high_ratio} result [list $low $mid $high] {
+        foreach ratio [dict get $result ratios] {
+            lappend figures $name $ratio
+        }
+    }
+    return $figures
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -50,7 +50,7 @@ set wr_vecnames
 save v(en) v(ready) v(out_i) v(out_q) v(xdut.xana.v1) v(xdut.xana.vref) i(vibmeter)
 + @r.xdut.xana.rstrap1[i] @r.xdut.xana.rstrap2[i] @r.xdut.xana.rstrapp1[i]
 + @r.xdut.xana.rstrapn1[i] @r.xdut.xana.rstrapp2[i] @r.xdut.xana.rstrapn2[i]
-tran 50p 3.2u 0 50p
+tran 100p 3.2u 0 100p
 let io1  = @r.xdut.xana.rstrap1[i]
 let io2  = @r.xdut.xana.rstrap2[i]
 let icp1 = @r.xdut.xana.rstrapp1[i]

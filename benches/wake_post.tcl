@@ -111,7 +111,8 @@ proc wake::figures {dir} {
         freq_mhz        [expr {1e-6 / $period}] \
         quad_deg        [measure::quadrature_error $phase] \
         v1_dev_mv       [expr {$deviation * 1e3}] \
-        ready_margin_us [expr {$ready_us - max($t_amp_us, $t_freq_us)}]
+        ready_margin_us [expr {$ready_us - max($t_amp_us, $t_freq_us)}] \
+        out_dc_v        [measure::mean $times [dict get $data outi] $from $end]
     return $figures
 }
 

@@ -7,15 +7,16 @@ in Magic by the script layout/core.tcl. It holds OTA1 and OTA2 (ota_main),
 OTA3 and OTA4 (ota_damp), the eight MIM units of C1 and C2 and the hold
 network. Every device comes from the sky130A kit's own Magic device
 generators, and every wire is an explicit rectangle of the script. No
-router and no outside generator is used. This is a first cut: it passes
-DRC and LVS, but its parasitics have not yet been simulated.
+router and no outside generator is used.
 
-``make layout`` draws the cell into build/layout (GDS and .mag files),
-``make layout-check`` runs both DRC decks and the LVS match (topology
-and device sizes, which netgen reports as property errors), and
-``make layout-png`` redraws the picture below. ``make check``, and with it
-CI, runs ``make layout-check`` before the sign-off. Nothing under build/
-is committed.
+``make layout`` draws the cell into build/layout (GDS and .mag files) and
+writes the schematic that the layout is matched against, and
+``make layout-png`` redraws the picture below. The sign-off configuration
+signoff/core.toml (kind analog) judges the cell: DRC in Magic's full
+rules and in the kit's KLayout deck, LVS, and the capacitance extraction.
+signoff/borquad.toml and signoff/hot_low.toml give the core its layout,
+so every bench that holds the core simulates that extraction. Nothing
+under build/ is committed.
 
 1 Floorplan
 ===========
@@ -53,11 +54,16 @@ below.
    * - pmos bias mirror of ota_main (BP, BM)
      - Single fingers, alternating BP BM BP BM BP BM
    * - Input pair of ota_damp
-     - Four single fingers of 1.5 um, in ABBA order
+     - Four single fingers of 6 um, in ABBA order
+   * - Mirrors and legs of ota_main
+     - Each NMOS copy and output leg under its PMOS partner (cp under
+       Q1C, cn under Q2C, out under Q1O), the n1 mirror under Q1N and the
+       n2 mirror under Q2N, the pair and its tail between them
    * - Wide single devices (MT1 and MT2 of ota_damp, xh1)
      - 3, 4 and 5 fingers
    * - C1 and C2
-     - 4 by 2 units in ABBA order in both rows, ringed by 16 dummies
+     - 4 by 2 units of 8.4 um in ABBA order in both rows, ringed by 16
+       dummies
 
 Each column of the MIM array holds units of one capacitor only. Its
 risers in the fifth metal then cross no plate of the other capacitor,
@@ -86,94 +92,67 @@ their tracks inside the channels, vdd and vss on the rails.
 4 Results
 =========
 
-The checks below were run on the cell as committed. ``make layout-check``
-runs Magic's full rule deck, the kit's KLayout deck with its front-end,
-back-end and grid rules, and a netgen match of Magic's flat extraction
-against a netlist of the core and both OTAs. The sign-off command's drc,
-lvs and pex checks were run as well, through a configuration of kind
-analog that lists only the core and is not committed.
+The figures below come from ``signoff run signoff/core.toml`` on the cell
+as committed (drawn checks, capacitance only).
 
 .. list-table::
    :header-rows: 1
 
    * - Check
-     - Run
      - Result
-   * - DRC, Magic drc(full)
-     - make layout-check
-     - 0 errors
-   * - DRC, KLayout sky130A_mr.drc
-     - make layout-check
-     - 0 errors
-   * - LVS, netgen
-     - make layout-check
-     - Circuits match uniquely
-   * - drc, lvs, pex
-     - signoff run, drawn checks only
-     - pass, 111 devices and 16 ports match
+   * - drc (Magic full rules, KLayout sky130A_mr.drc)
+     - pass
+   * - lvs
+     - pass
    * - Cell area
-     - signoff run, lvs
-     - 19,552 um2 (206.2 um by 94.8 um)
+     - 19,057 um2
 
-Magic names the 0.35 um high-resistance poly resistor of the hold
-network by its width, so layout/netgen_setup.tcl equates that name with
-the schematic's res_high_po and leaves the resistor's width out of the
-comparison. The width of that one device is therefore not checked by
-``make layout-check``; the sign-off's own lvs run above matched without
-this setup.
-
-The wiring capacitance of the main nets, from the sign-off's pex netlist
-of the extracted layout (capacitance only), is listed below.
+The wiring capacitance of the main nets and of the internal nodes of
+OTA1, from the same extraction, is listed below. OTA2 carries the same
+figures within 3 fF.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - Total wiring capacitance
-   * - v1
-     - 98.6 fF
-   * - v2
-     - 102.3 fF
-   * - v1 to v2
-     - 2.0 fF
-   * - vref
-     - 64.3 fF
-   * - vtail
-     - 86.0 fF
-   * - vdamp
-     - 51.5 fF
+   * - v1, v2
+     - 90.5 fF, 92.9 fF (2.0 fF between them)
+   * - vref, vtail, vdamp
+     - 66.0 fF, 87.5 fF, 51.4 fF
    * - o1, o2
-     - 25.0 fF, 23.9 fF
+     - 16.8 fF, 16.8 fF
+   * - cp1, cn1 (copies of OTA1)
+     - 16.9 fF, 18.3 fF
+   * - d1, d2 (PMOS diode nodes of OTA1)
+     - 38.9 fF, 35.1 fF (4.6 fF between them)
+   * - n1, n2 (NMOS diode nodes of OTA1)
+     - 21.1 fF, 23.4 fF
+   * - tail node, pc, nc (OTA1)
+     - 47.5 fF, 65.9 fF, 43.5 fF
 
-Magic gives every MIM unit 9.0 fF of fringe between its plates on top of
-the device itself, so that 36 fF of the figure for v1 and for v2 is this
-fringe. It may count again part of the kit model's perimeter term. The
-wire loads in spice/borquad_analog.spice assume 12 fF on v1 and on v2.
+Magic adds fringe capacitance between the plates of every MIM unit on
+top of the device itself, which may count again part of the kit model's
+perimeter term. The wiring on the internal nodes adds excess phase to
+each integrator, which OTA3 and OTA4 cancel, and lowers the frequency
+(Design failures, 28). The copy nets carry the detector's input swing, so
+their wiring changes the regulated peak current more than the mirror
+poles do (Design failures, 29).
 
 5 Layout fault
 ==============
 
-The sign-off's fault c2_unit_as_c1 applies tests/faults/c2_unit_as_c1.patch
-to a copy of the project. The patch draws one unit of C2 in the lower row
-of the array as a unit of C1, in a column that holds C2 above it, a slip
-in the array's pattern. The riser of that unit runs up the column past
-the C2 unit, and in Magic's extraction all eight units then lie on one
-net, so v1 and v2 are shorted and ``make layout-check``
-fails with netlists that do not match (104 against 105 devices after
-merging). Both DRC decks still pass on that layout.
+The fault c2_unit_as_c1 of signoff/core.toml applies
+tests/faults/c2_unit_as_c1.patch to a copy of the project. The patch
+draws one unit of C2 in the lower row of the array as a unit of C1, in a
+column that holds C2 above it, a slip in the array's pattern. The riser
+of that unit runs up the column past the C2 unit, so all eight units lie
+on one net, v1 and v2 are shorted, and the lvs check fails.
 
 6 Open points
 =============
 
-The extracted netlist has not been simulated. As a first estimate, the
-sign-off deck of the wake bench at tt, 40 uA was run in ngspice with the
-wire loads of v1 and v2 raised from 12 fF to the extracted 98.6 and
-102.3 fF: the macro ran at 61.1 MHz against 67.3 MHz on the schematic,
-with every figure of that run inside the limits of the wake rows. The Ib
-values of the quad bench and the size of C1 and C2 must be set again on
-the extracted view. The cell has no LEF and no density fill, and antenna
-rules were not run. The signal ports lie on their tracks inside the
-channels rather than at the cell's edge. The array reaches below the
-lower rows, so the cell's outline is not yet filled. The cell is not yet
-listed in the sign-off configuration with its layout and parasitics, and
-it has no configuration of its own.
+The cell has no LEF and no density fill, and antenna rules were not run.
+The signal ports lie on their tracks inside the channels rather than at
+the cell's edge. The array reaches below the lower rows, so the cell's
+outline is not yet filled.

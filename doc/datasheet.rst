@@ -41,7 +41,8 @@ The macro has the following pins. Digital pins are 1.8 V CMOS levels.
      - Asynchronous reset, active low
    * - en
      - input
-     - High wakes the macro; low powers it down at once
+     - High wakes the macro; low powers it down at once. en must stay low
+       until vdd is within 1.62 to 1.98 V
    * - trim0 to trim5
      - input
      - gm/C trim code, trim5 the MSB, static
@@ -60,12 +61,15 @@ With en low the sequencer is cleared, its clock is gated off, every bias
 in the macro is off and the ib pin draws no current. A rising edge of en
 is synchronised to clk. The sequencer then raises the bias enable, waits
 4 clock cycles (0.4 us at 10 MHz) for the bias, vref and the OTA tails to
-settle, and releases the core and the AGC together. Until then C1 is held
-at vref and C2 below it by an offset that follows the tail current (by
-estimate about 10 mV at 20 uA and 40 mV at 80 uA, not simulated), so the oscillation starts from a
-defined amplitude near the regulated one. ready rises 12 clock cycles
-after the release, 1.73 us after en at 10 MHz. A low pulse on en of any
-length restarts the sequence from the beginning.
+settle, and releases the core and the AGC together. Until then C1 and C2
+are held near vref. The hold bench gives v2 - v1 of -14.5 to +3.5 mV
+over the corners at 20 and 80 uA (extracted core), smaller than the
+regulated amplitude, and the oscillation grows from it after the
+release. ready rises 12 clock cycles
+after the release, 1.73 us after en at 10 MHz. en must stay low until
+vdd is within 1.62 to 1.98 V. A low pulse on en restarts the sequence
+from the beginning. A glitch shorter than the reset pulse width of the
+flip-flops may be ignored, and then leaves the outputs unchanged.
 
 The frequency is gm/C of the integrators. It grows as about Ib to the
 power 0.8, from 38 MHz at 20 uA to 114 MHz at 80 uA at the untrimmed
@@ -74,7 +78,10 @@ code 35 (wake bench, tt, schematic).
 4 Production trim
 =================
 
-The trim code is found once per part at Ib = 40 uA. Step the code by
+The trim code is found once per part at Ib = 40 uA. The code is found at
+the supply and temperature of use. The 50 to 100 MHz range is met with a
+code found at each corner, and a code found at one supply and
+temperature is not characterised at another. Step the code by
 successive approximation from the MSB, keeping each bit whose frequency
 is at or below 70.7 MHz. Then measure the final code and the next one up,
 and keep the one nearer 70.7 MHz. The code is static and is applied on

@@ -229,3 +229,39 @@ been made on the current design.
      - Estimated loads on every net between blocks in borquad_analog.
      - reading the netlist
      - yes
+
+3 Faults found on the drawn core
+================================
+
+These faults were found by running the whole macro on the core's
+extraction. Each row gives the failing case, its severity, the fix that
+the design carries, and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - D1
+     - With the extracted wiring of OTA1 and OTA2 the AGC saturates above
+       about 80 MHz at the trimmed code: peak output current up to 4 times
+       0.222 Ib at tt, 80 uA.
+     - critical
+     - Damping pair W = 12 um, L = 1 um; MIM units of 8.4 um so that the
+       trim centres near mid-code at every corner; NMOS legs of OTA1 and
+       OTA2 under their PMOS partners.
+     - tune bench rows ipk_trimmed_low, _mid and _high; hot_low.toml
+     - yes
+   * - D2
+     - The regulated peak at 20 uA rises with the trim code, above 1.15 at
+       ss, 1.62 V, 85 C with the code trimmed there.
+     - minor
+     - None; the detector reads low at 20 uA. Three attempts recorded
+       (Trimmed peak current at low Ib attempts).
+     - hot_low.toml row hot_low_ipk_low
+     - yes

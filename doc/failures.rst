@@ -568,3 +568,79 @@ then reports "Circuits match uniquely" and, on the next line, "Property
 errors were found", and the check looked only for the first line. Fix:
 the check also fails on property errors. The same change then fails it,
 and the committed layout still passes.
+
+28 Amplitude loop lost on the drawn core above about 80 MHz
+============================================================
+
+With the core's extraction in the macro, the AGC lost control from about
+50 uA up at the code that the production trim picks. At tt, 80 uA, code
+52 the settled peak output current was 3.95 and 4.05 times 0.222 Ib at
+109.5 MHz, with vdamp at its top (0.82 V) and OTA1 and OTA2 limiting
+(ngspice on the sign-off deck of a 2.4 us run of borquad_analog, peaks
+over 2.0 to 2.4 us). Scaling the extracted wiring capacitance on the
+internal nodes of OTA1 and OTA2 in the same run showed the cause:
+
+================  =========  ============
+Internal wiring   Frequency  OTA1, OTA2
+================  =========  ============
+whole             109.5 MHz  3.95, 4.05
+half              120.1 MHz  3.13, 3.18
+a quarter         125.7 MHz  2.42, 2.45
+none              130.8 MHz  1.43, 1.45
+================  =========  ============
+
+The wiring on d1, d2, n1, n2, the tail node and the cascode gates adds
+excess phase to each integrator, and the negative damping that it makes
+needs more gm in OTA3 and OTA4 than their W = 3 um, L = 1 um pair gave at
+the top of vdamp. Even with no internal wiring the pair ran out at
+130 MHz, so the damping range had no margin for the trim codes that the
+slow, hot corners need.
+
+Fix: the damping pair is W = 12 um, L = 1 um (four times the width, for
+about twice the gm at the same tail current). The same run then settles
+at 1.10 and 1.14 with vdamp at 0.72 V, and at 20 and 60 uA at 1.11 and
+1.14 and 1.11 and 1.14. A pair of twice the width settled at 1.10 and
+1.13 with vdamp at 0.76 V, too close to its top to leave room at the
+corners.
+
+The drawn wiring and the wider pair also lowered the frequency: at code
+32 and 40 uA the macro ran at 55.2 MHz at tt and 43.1 MHz at ss, 1.62 V,
+85 C (tune bench, extracted core), so the trim would have needed codes
+above 52 at tt and run out of range at the slow, hot corner. The MIM
+units are now 8.4 um (146 fF) instead of 9.7 um (194 fF), which puts the
+trimmed code near 34 at tt and 53 at ss, 1.62 V, 85 C. The NMOS row of
+OTA1 and OTA2 was reordered as well (29). The trimmed runs at every
+corner are in the README.
+
+29 Shorter mirror nets, longer copy nets
+========================================
+
+A floorplan of OTA1 and OTA2 with each mirror grouped beside its diode
+(the n1 devices under the d1 devices on one side of the pair, the n2
+devices under the d2 devices on the other) cut the extracted wiring of
+n1 and n2 from 34 and 36 fF to 20 and 21 fF and that of d1 from 42 to
+36 fF, and raised the frequency at tt, 20 uA, code 52 from 40.0 to
+42.1 MHz. The copies cp and cn and the main output then crossed the whole
+OTA, and the settled peak output current rose from 1.11 and 1.14 to 1.17
+and 1.19 times 0.222 Ib (ngspice on the sign-off deck, damping pair
+W = 12 um). The copies carry the detector's input swing, so their wiring
+and coupling change what the detector reads more than the mirror poles
+change the damping. That floorplan was not kept. The floorplan taken
+keeps the PMOS row and puts each NMOS copy and output leg under its PMOS
+partner and each NMOS mirror under the PMOS leg that feeds it, which
+shortens the copy nets to about 17 fF and n1 and n2 to 21 and 23 fF
+together (Trimmed peak current at low Ib attempts, section 4).
+
+30 Hold offset smaller than planned
+===================================
+
+The hold network was sized to hold v1 at vref and v2 about 10 mV (20 uA)
+to 40 mV (80 uA) below it, by estimate. The hold bench of
+signoff/core.toml, the first run of it, gives v2 - v1 of -3.3 and
++2.3 mV at tt, +2.1 and +3.5 mV at ss_cold and -10.2 and -14.5 mV at
+ff_hot, at 20 and 80 uA (signoff sim, extracted core). OTA1 and OTA2
+keep driving v1 and v2 while they are held, so each capacitor sits off
+its hold level by the OTA's current times the switch resistance, and
+v1 lies 1 to 10 mV below vref. The oscillation still starts from that
+offset at every corner of the wake bench, but not from a defined one.
+Open: the row hold_offset.

@@ -214,10 +214,8 @@ set ota_main_n {
     bn  n 1.5 1    3  nc    nc    vss
     n1  n 4   0.3  1  net11 n1    vss
     k1  n 16  1    2  n1    nc    net11
-    n2c n 4   0.3  1  net9  n2    vss
-    k2c n 16  1    2  cp    nc    net9
-    n2o n 4   0.3  1  net8  n2    vss
-    k2o n 16  1    2  out   nc    net8
+    n1c n 4   0.3  1  net10 n1    vss
+    k1c n 16  1    2  cn    nc    net10
     m1a n 8   0.15 2  d1    inp   net13
     m2a n 8   0.15 2  d2    inn   net13
     mta n 60  1    6  net13 vtail vss
@@ -225,8 +223,10 @@ set ota_main_n {
     mtb n 60  1    6  net13 vtail vss
     m2b n 8   0.15 2  d2    inn   net13
     m1b n 8   0.15 2  d1    inp   net13
-    k1c n 16  1    2  cn    nc    net10
-    n1c n 4   0.3  1  net10 n1    vss
+    n2o n 4   0.3  1  net8  n2    vss
+    k2o n 16  1    2  out   nc    net8
+    n2c n 4   0.3  1  net9  n2    vss
+    k2c n 16  1    2  cp    nc    net9
     k2  n 16  1    2  n2    nc    net12
     n2  n 4   0.3  1  net12 n2    vss
 }
@@ -255,10 +255,10 @@ set ota_main_p {
 set ota_damp_n {
     mt1  n 15  1    3  net2  vdamp vss
     mt2  n 24  0.5  4  net1  vcn   net2
-    m1a  n 1.5 1    1  net5  inp   net1
-    m2a  n 1.5 1    1  net6  inn   net1
-    m2b  n 1.5 1    1  net6  inn   net1
-    m1b  n 1.5 1    1  net5  inp   net1
+    m1a  n 6   1    1  net5  inp   net1
+    m2a  n 6   1    1  net6  inn   net1
+    m2b  n 6   1    1  net6  inn   net1
+    m1b  n 6   1    1  net5  inp   net1
     mn2  n 3   0.15 1  net10 net9  vss
     mk2  n 3   0.15 1  net9  vcn   net10
     mk2o n 3   0.15 1  out   vcn   net11
@@ -612,8 +612,28 @@ set pattern {
     d a b b a d
     d d d d d d
 }
-set capcell [dict get [device sky130_fd_pr__cap_mim_m3_1 {w 9.7 l 9.7}] cell]
+set capcell [dict get [device sky130_fd_pr__cap_mim_m3_1 {w 8.4 l 8.4}] cell]
 load core
+
+# top plate contact and bottom plate via3 column of the unit, from its cell
+proc layer_box {file layer} {
+    set box {}
+    set in 0
+    set f [open $file]
+    foreach line [split [read $f] \n] {
+        if {[string match "<< *" $line]} { set in [string equal $line "<< $layer >>"] ; continue }
+        if {$in && [lindex $line 0] eq "rect"} {
+            lassign [lrange $line 1 4] x1 y1 x2 y2
+            if {$box eq ""} { set box [list $x1 $y1 $x2 $y2] ; continue }
+            lassign $box a b c d
+            set box [list [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
+        }
+    }
+    close $f
+    return $box
+}
+lassign [layer_box $capcell.mag mimcapcontact] - - plate_right plate_top
+lassign [layer_box $capcell.mag via3] bottom_via_left
 set pitchx 2320
 set pitchy 2320
 set arraytop [expr {$railn - 1800}]
@@ -629,12 +649,12 @@ foreach kind $pattern {
     set y [expr {$cy0 + $row * $pitchy}]
     getcell $capcell child 0 0 parent $x $y
     if {$kind eq "d"} {
-        rect metal4 [expr {$x + 780}] [expr {$y - 200}] [expr {$x + 1060}] [expr {$y + 200}]
+        rect metal4 [expr {$x + $plate_right - 4}] [expr {$y - 200}] [expr {$x + $bottom_via_left - 12}] [expr {$y + 200}]
     } else {
         # via4 may not sit on the MIM contact, so it goes in the gap above
         set xv [expr {$x + 450}]
         set yv [expr {$y + 1141}]
-        rect metal4 [expr {$xv - 150}] [expr {$y + 900}] [expr {$xv + 150}] $yv
+        rect metal4 [expr {$xv - 150}] [expr {$y + $plate_top - 30}] [expr {$xv + 150}] $yv
         via4 $xv $yv
         dict lappend risers $kind [list $xv $yv]
     }

@@ -16,16 +16,17 @@ xota3 vref v1 v1 vdamp vcn vcp vdd vss ota_damp
 xota4 vref v2 v2 vdamp vcn vcp vdd vss ota_damp
 
 * ----------------------------------------------------------------------------
-* Capacitors, 4 units of 188 fF each
+* Capacitors, 4 units of 146 fF each, for 70.7 MHz at 40 uA near mid-code
+* at every corner with the drawn wiring
 * ----------------------------------------------------------------------------
-xc1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
-xc1b v1 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
-xc1c v1 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
-xc1d v1 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
-xc2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
-xc2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
-xc2c v2 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
-xc2d v2 vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mf=1 m=1
+xc1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 mf=1 m=1
+xc1b v1 vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 mf=1 m=1
+xc1c v1 vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 mf=1 m=1
+xc1d v1 vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 mf=1 m=1
+xc2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 mf=1 m=1
+xc2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 mf=1 m=1
+xc2c v2 vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 mf=1 m=1
+xc2d v2 vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 mf=1 m=1
 
 * ----------------------------------------------------------------------------
 * Hold network

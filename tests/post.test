@@ -207,6 +207,7 @@ test wake-1 {figures with io1 settling first} -body {
         quad_deg        10.0    0.1
         v1_dev_mv       250.0   0.5
         ready_margin_us -0.29   0.005
+        out_dc_v        0.90    0.005
     }]
 } -result ok
 
@@ -218,6 +219,7 @@ test wake-2 {figures with io2 settling first and i and q swapped} -body {
         quad_deg        180.0   0.1
         v1_dev_mv       250.0   0.5
         ready_margin_us -0.29   0.005
+        out_dc_v        0.90    0.005
     }]
 } -result ok
 
@@ -668,6 +670,66 @@ test dac-10 {a bad option fails} -body {
     list [fails_with [run_post dac_post.tcl $dir --untrimmed 64] {*--untrimmed takes a code*}] \
          [fails_with [run_post dac_post.tcl $dir --trim 3] {*unknown option --trim*}]
 } -result {fails fails}
+
+# ============================================================================
+# hold_post
+# ============================================================================
+# vref sits at 1.0 V. v1 settles at vref + 2 mV and v2 at vref - 18 mV, so
+# v2 - v1 is -20 mV; the "settling" record still moves by 3 mV in the
+# last 0.4 us, and the "swapped" one has v1 and v2 exchanged.
+proc hold_row {variant time} {
+    set approach [expr {exp(-$time / 0.05e-6)}]
+    set v1 [expr {1.002 + 0.2 * $approach}]
+    set v2 [expr {0.982 + 0.1 * $approach}]
+    switch -- $variant {
+        settling {set v2 [expr {$v2 - 0.0075 * $time / 1e-6}]}
+        swapped  {lassign [list $v1 $v2] v2 v1}
+    }
+    return [list $v1 $v2 1.0]
+}
+
+proc hold_record {name variant {stop 1.2e-6}} {
+    set dir [run_dir $name]
+    write_record [file join $dir hold.dat] {vref v2 v1} $stop 1e-9 [list hold_swap $variant]
+    return $dir
+}
+
+# write_record takes the columns in the order given, so the row is turned
+# to {vref v2 v1}
+proc hold_swap {variant time} {
+    lassign [hold_row $variant $time] v1 v2 vref
+    return [list $vref $v2 $v1]
+}
+
+test hold-1 {offset and clamp of a settled record} -body {
+    figures_match [run_post hold_post.tcl [hold_record hold1 settled]] {
+        hold_mv  -20.0 0.05
+        clamp_mv   2.0 0.05
+    }
+} -result ok
+
+test hold-2 {v1 and v2 swapped change the sign} -body {
+    figures_match [run_post hold_post.tcl [hold_record hold2 swapped]] {
+        hold_mv   20.0 0.05
+        clamp_mv -18.0 0.05
+    }
+} -result ok
+
+test hold-3 {an offset still moving fails} -body {
+    fails_with [run_post hold_post.tcl [hold_record hold3 settling]] {*hold offset is not flat*}
+} -result fails
+
+test hold-4 {a record shorter than the window fails} -body {
+    fails_with [run_post hold_post.tcl [hold_record hold4 settled 0.3e-6]] {*shorter than the final window*}
+} -result fails
+
+test hold-5 {a missing file fails} -body {
+    fails_with [run_post hold_post.tcl [run_dir hold5]] {*hold.dat*no such file*}
+} -result fails
+
+test hold-6 {a missing column fails} -body {
+    fails_with [run_post hold_post.tcl [run_dir hold6 wake_no_vref.dat hold.dat]] {*missing column*}
+} -result fails
 
 file delete -force $scratch
 cleanupTests

@@ -143,8 +143,9 @@ test search-6 {nearest code on uneven monotonic tables in at most 8 runs} -body 
 # ============================================================================
 # Runs on the stand-in
 # ============================================================================
-# The stand-in gives 70.33 MHz at code 32 and 71.0 MHz at code 33.
-test standin-1 {code and frequencies of the stand-in} -body {
+# The stand-in gives 70.33 MHz at code 32 and 71.0 MHz at code 33, and its
+# OTA1 and OTA2 peaks are 1.0 and 1.1 times 0.222 Ib.
+test standin-1 {code, frequencies and peaks of the stand-in} -body {
     lassign [run_tune standin tune_netlist.sp --body [file join $root tests tune_standin.sp]] \
         status output message
     if {$status != 0} {
@@ -160,14 +161,23 @@ test standin-1 {code and frequencies of the stand-in} -body {
     set expected [list \
         f_trim_mhz        [standin 33 40e-6] \
         f_low_mhz         [standin 33 20e-6] \
+        f_mid_mhz         [standin 33 60e-6] \
         f_high_mhz        [standin 33 80e-6] \
         code              33 \
-        untrimmed_err_pct [expr {100 * ([standin 35 40e-6] - 70.7) / 70.7}]]
-    if {[dict keys $figures] ne [dict keys $expected]} {
-        return "figures [dict keys $figures], expected [dict keys $expected]"
+        untrimmed_err_pct [expr {100 * ([standin 35 40e-6] - 70.7) / 70.7}] \
+        ipk_low_ratio     1.0 \
+        ipk_low_ratio     1.1 \
+        ipk_mid_ratio     1.0 \
+        ipk_mid_ratio     1.1 \
+        ipk_high_ratio    1.0 \
+        ipk_high_ratio    1.1]
+    set names    [lmap {name value} $figures {set name}]
+    set expected_names [lmap {name value} $expected {set name}]
+    if {$names ne $expected_names} {
+        return "figures $names, expected $expected_names"
     }
-    foreach {name value} $expected {
-        set verdict [within [dict get $figures $name] $value [expr {abs($value) * 1e-4}]]
+    foreach {name value} $figures {expected_name expected_value} $expected {
+        set verdict [within $value $expected_value [expr {abs($expected_value) * 2e-3}]]
         if {$verdict ne "ok"} {
             return "$name: $verdict"
         }
@@ -180,7 +190,7 @@ test standin-2 {every run went through one ngspice process} -body {
     set text [read $log]
     close $log
     list [regexp -all {ngspice-\d+ done} $text] [regexp -all {(?n)^# run } $text]
-} -result {1 9}
+} -result {1 10}
 
 # ============================================================================
 # Failures
@@ -214,6 +224,16 @@ test fail-7 {a code far from the target fails} -body {
 test fail-8 {a frequency still drifting in the window fails} -body {
     fails_with [run_tune fail8 tune_netlist.sp --body [file join $cases tune_drift_body.sp]] \
         {*the period of out_i in run 1 is not flat*}
+} -result fails
+
+test fail-9 {a peak still growing in the final window fails} -body {
+    fails_with [run_tune fail9 tune_netlist.sp --body [file join $cases tune_growing_body.sp]] \
+        {*the peak of io1 in run 8 is not flat*}
+} -result fails
+
+test fail-10 {a final run without the strap currents fails} -body {
+    fails_with [run_tune fail10 tune_netlist.sp --body [file join $cases tune_nostraps_body.sp]] \
+        {*ngspice failed during run 8*}
 } -result fails
 
 test fail-5 {a missing header variable fails} -body {

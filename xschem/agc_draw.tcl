@@ -359,8 +359,8 @@ proc draw::ota_damp {path} {
     port iopin {-40 420} vss
 
     # pair and tail
-    mos n XM1 300 80 3 1 1 "pair: peak current below a fifth of the tail at 26 mV"
-    mos n XM2 700 80 3 1 1 "as XM1" 1
+    mos n XM1 300 80 12 1 1 "pair: damping range for the drawn core's excess phase"
+    mos n XM2 700 80 12 1 1 "as XM1" 1
     label XM1.B vss right
     label XM2.B vss
     wire {200 80} XM1.G

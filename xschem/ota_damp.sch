@@ -18,12 +18,12 @@ C {devices/iopin.sym} -40 -320 0 0 {name=p52 lab=vdd}
 C {devices/iopin.sym} -40 420 0 0 {name=p53 lab=vss}
 N -40 -320 40 -320 {}
 N -40 420 40 420 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=XM1 W=3 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=XM1 W=12 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pair: peak current below a fifth of the tail at 26 mV} 350 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 80 0 1 {name=XM2 W=3 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {pair: damping range for the drawn core's excess phase} 350 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 80 0 1 {name=XM2 W=12 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -4,6 +4,8 @@
 .param tune_step = 0.1n
 .param tune_stop = 1.5u
 .param tune_from = 0.5u
+.param tune_final_stop = 1.5u
+.param tune_final_from = 0.5u
 
 * code bits
 vcode0 bit0 0 dc 0

@@ -85,14 +85,14 @@ the corner crossings, outside CI (doc/crossings.rst).
 ## Use
 
     make sim           # wake-up from power-down at the typical corner
-    make check         # build, tests, drawn core checks, sign-off, open items
+    make check         # build, tests, sign-off of every configuration, open items
     make crossings     # block and wake benches at the corner crossings, outside CI
-    make layout-check  # drawn core: Magic and KLayout DRC, netgen LVS
+    make layout        # drawn core into build/layout, with its LVS schematic
     make layout-png    # picture of the drawn core, doc/core_layout.png
 
 `make` builds every view into build/: the xschem netlists of the leaf
-blocks, the synthesised sequencer, its Icarus image for ngspice's d_cosim
-and its transistor-level netlist. `make check` needs the sign-off command
+blocks, the drawn core, the synthesised sequencer, its Icarus image for
+ngspice's d_cosim and its transistor-level netlist. `make check` needs the sign-off command
 `signoff`, which is installed on the design machines and is not part of
 this repository. Its last line is the verdict, and only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in
@@ -101,8 +101,9 @@ signoff/pending, which `make check` prints.
 ## Tools
 
 ngspice 45 with d_cosim and Icarus Verilog, xschem, Yosys, OpenROAD,
-Tcl 8.6 with tcllib, Magic, netgen and KLayout for the drawn core, and
-the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages that
+Tcl 8.6 with tcllib, Magic for drawing the core, and the sky130A kit
+under $PDK_ROOT. The sign-off command runs Magic, KLayout and netgen for
+the drawn core's DRC, LVS and extraction. .ci/run installs the Debian packages that
 the checks use and runs `make check`.
 
 ## Layout of the repository
@@ -113,8 +114,8 @@ the checks use and runs `make check`.
 | spice/ | core, borquad_analog, borquad and the sequencer shell |
 | rtl/ | wake-up sequencer in SystemVerilog |
 | flow/ | synthesis, netlist and OpenROAD flow scripts of the sequencer, its constraints |
-| layout/ | Magic script of the drawn core, its checks and its picture |
+| layout/ | Magic script of the drawn core and its picture |
 | benches/ | ngspice decks, their Tcl post scripts, the trim search |
-| signoff/ | sign-off configuration, locked limits, open items, the crossings configuration |
+| signoff/ | sign-off configurations (macro, drawn core, ss at 1.62 V and 85 C), locked limits, open items, the crossings configuration |
 | doc/ | datasheet, design review record, design failures, attempts on open rows, corner crossings, CI budget, drawn core |
 | tests/ | tcltest tests, their cases and the planted faults |
