@@ -11,9 +11,9 @@ from 50 to 100 MHz by a bias current Ib of 20 to 80 uA and trimmed by a
 apart. A current-mode AGC holds the peak output current of the
 integrators at 0.222 Ib through a four-phase MAX detector, and a wake-up
 sequencer brings the macro from power-down to a settled output and
-asserts ready. The figures in section 5 come from the schematic netlists.
-The core is drawn (section 6) but its extraction is not yet simulated,
-and the rows that are still open are listed in the README.
+asserts ready. The figures in sections 3 to 5 come from the drawn core's
+extraction (section 6) with the other blocks as schematics, and the rows
+that are still open are listed in the README.
 
 2 Pins
 ======
@@ -48,7 +48,9 @@ The macro has the following pins. Digital pins are 1.8 V CMOS levels.
      - gm/C trim code, trim5 the MSB, static
    * - out_i, out_q
      - output
-     - Buffered quadrature sines, about 0.35 V DC, for loads up to 100 fF;
+     - Buffered quadrature sines, about 0.35 V DC at the typical corner
+       (0.25 to 0.47 V over the corners, wake bench, extracted core), for
+       loads up to 100 fF;
        out_q leads out_i by 90 degrees
    * - ready
      - output
@@ -72,8 +74,8 @@ from the beginning. A glitch shorter than the reset pulse width of the
 flip-flops may be ignored, and then leaves the outputs unchanged.
 
 The frequency is gm/C of the integrators. It grows as about Ib to the
-power 0.8, from 38 MHz at 20 uA to 114 MHz at 80 uA at the untrimmed
-code 35 (wake bench, tt, schematic).
+power 0.8, from 40.8 MHz at 20 uA to 128.4 MHz at 80 uA at the untrimmed
+code 35 (wake bench, tt, extracted core).
 
 4 Production trim
 =================
@@ -89,16 +91,19 @@ trim0 to trim5 before en rises. The segmented DAC changes gm/C by about
 0.8 to 1.6% per LSB at 20 uA and stays monotonic at tt (dac bench,
 16 mismatch samples, schematic). The tune bench runs this procedure and
 enables the bias from power-down, releases run 0.4 us later as the
-sequencer does, and reads each frequency from 1.2 to 1.6 us, once that
-window is flat: it then gives 38.8 to 39.4 MHz at 20 uA and 119.7 to
-123.0 MHz at 80 uA at the three corners (sign-off run, schematic).
+sequencer does, and reads each search frequency from 1.2 to 1.6 us, once
+that window is flat. At the code found it runs 20, 60 and 80 uA and
+reads frequency and peak current from 1.4 to 2.0 us. The codes found are
+32 at tt, 34 at ss_cold, 30 at ff_hot and 50 at ss, 1.62 V, 85 C, which
+give 38.6 to 39.3 MHz at 20 uA and 119.9 to 123.2 MHz at 80 uA (sign-off
+run, extracted core).
 
 5 Characteristics
 =================
 
 The figures below come from the sign-off run of the README (.ci/run on a
-clean clone) on the schematic netlists, at the typical corner (tt, 1.8 V,
-27 C) unless the row says otherwise.
+clean clone) on the extracted core, at the typical corner (tt, 1.8 V,
+27 C) and the untrimmed code 35 unless the row says otherwise.
 The limits and the worst figures over the corners are in the README.
 
 .. list-table::
@@ -108,48 +113,53 @@ The limits and the worst figures over the corners are in the README.
      - Value
      - Conditions
    * - Peak output current at ready, over 0.222 Ib
-     - 1.053 (1.039 at ss_cold, 1.037 at ff_hot)
+     - 1.108 (1.097 at ss_cold, 1.090 at ff_hot)
      - 40 uA
    * - Settled peak output current, over 0.222 Ib
-     - 1.06, 1.06, 1.05
+     - 1.09 to 1.12 (1.05 to 1.12 over the corners)
      - 20, 40, 80 uA
+   * - Settled peak output current at the trimmed code, over 0.222 Ib
+     - 1.07 to 1.11 (1.04 to 1.11 over the corners)
+     - 20, 60, 80 uA
    * - Frequency at the untrimmed code
-     - 37.1, 67.3, 118.2 MHz
+     - 40.8, 73.6, 128.4 MHz
      - 20, 40, 80 uA
    * - Quadrature error at out_i, out_q
-     - 0.03 to 0.12 deg
-     - 20 to 80 uA, no mismatch
+     - 0.93, 1.17, 1.62 deg
+     - 20, 40, 80 uA, no mismatch
    * - Enable to amplitude settled within 10%
-     - 0.75, 0.71, 0.54 us (at most 1.09 us over the corners)
+     - 0.71, 0.55, 0.62 us (at most 0.76 us over the corners)
      - 20, 40, 80 uA
    * - Power at 100 MHz
-     - 2.31 mW
-     - Ib = 64.8 uA (100.0 MHz), Ib included
+     - 2.09 mW
+     - Ib = 58.3 uA (100.1 MHz), Ib included
    * - Power-down current
      - 0.39 uA
      - ff, 1.98 V, 85 C, clk running, Ib applied
 
 Over 16 mismatch samples at tt the quadrature error is at most
-2.28 degrees at 50 MHz and 1.86 degrees at 100 MHz in the 11 samples
-that give a figure. Four samples run more than 5% from 50 MHz at the
-untrimmed Ib and one does not oscillate at 50 MHz, so these rows are
-open (see the README). After an Ib step from 20 or 40 uA to twice that
-the amplitude overshoots by at most 16.8% of the step (ff_hot, 40 uA)
-and settles within 0.38 us.
+3.15 degrees at 50 MHz and 3.27 degrees at 100 MHz in the 11 samples
+that run within 5% of those frequencies at 26.6 and 60.7 uA. Five samples
+run 47.1 to 54.5 MHz at 26.6 uA, so these rows are open (see the
+README). At ss, 1.62 V, 85 C the settled peak current at the trimmed
+code is 1.18 to 1.20 at 20 uA and 1.15 to 1.18 at 60 uA, above the
+limit of 1.15 (signoff/hot_low.toml). After an Ib step from 20 or 40 uA
+to twice that the amplitude overshoots by at most 0.26% of the step
+(ss_cold, 40 uA) and settles within 0.40 us.
 
 6 Layout
 ========
 
 The core (OTA1 to OTA4, C1, C2 and the hold network) is drawn in Magic
-from the kit's devices by layout/core.tcl. It measures 206.2 by 94.8 um
-(19,552 um2). C1 and C2 are eight MIM units in a common-centroid array
-ringed by dummies, and OTA2 and OTA4 are the mirror images of OTA1 and
-OTA3 about the array's axis. The layout is clean in Magic's full rules
-and in the kit's KLayout deck and matches the schematic in netgen
-(``make layout-check``, run by ``make check``). Its extraction puts about
-100 fF of wiring on each of v1 and v2, against 12 fF in the schematic's
-wire loads, which lowers the frequency by about 9% at tt, 40 uA by a
-first estimate (Drawn core, section 6). The rest of the macro (bias,
+from the kit's devices by layout/core.tcl, in 19,057 um2. C1 and C2 are
+eight MIM units in a common-centroid array ringed by dummies, and OTA2
+and OTA4 are the mirror images of OTA1 and OTA3 about the array's axis.
+The sign-off configuration signoff/core.toml checks the layout (DRC in
+Magic and in the kit's KLayout deck, LVS), and every bench that holds
+the core simulates its capacitance extraction. Its extraction adds
+wiring to v1 and v2 and to the internal nodes of OTA1 and OTA2, which
+lowers the frequency and adds excess phase. Raising the v1 and v2 loads
+of the schematic is not a stand-in for it. The rest of the macro (bias,
 trim DAC, detector, AGC, buffers and sequencer) is not drawn.
 
 .. figure:: core_layout.png

@@ -567,7 +567,8 @@ ota_main (p1o) was changed from 12 um to 10 um in layout/core.tcl. netgen
 then reports "Circuits match uniquely" and, on the next line, "Property
 errors were found", and the check looked only for the first line. Fix:
 the check also fails on property errors. The same change then fails it,
-and the committed layout still passes.
+and the committed layout still passes. That check has since been removed, and the lvs
+check of signoff/core.toml judges the drawn core.
 
 28 Amplitude loop lost on the drawn core above about 80 MHz
 ============================================================

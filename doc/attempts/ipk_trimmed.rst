@@ -52,3 +52,8 @@ feeds it (Drawn core, section 2). The copy nets fell from about 30 to
 gave 1.193 and 1.219 (copies 1.11 to 1.16), and at 80 uA 1.105 and 1.139
 against 1.112 and 1.163. This floorplan is taken for the 80 uA case; the
 20 uA case stays above 1.15.
+
+In the sign-off run of the README the trim found code 50 at this corner
+with the floorplan of section 4, and the tune bench read 1.179 and 1.204
+at 20 uA, 1.146 and 1.177 at 60 uA and 1.100 and 1.134 at 80 uA. The
+rows at 20 and 60 uA stay open.
