@@ -42,17 +42,34 @@ proc via4 {x y} {
 # saved, and its first-metal shapes read back from the .mag file: the
 # source and drain strips, and the gate pads above or below them.
 
-proc metal1_groups {file} {
+# rectangles of one layer in a .mag file
+proc mag_rects {file layer} {
     set rects {}
     set in 0
     set f [open $file]
     foreach line [split [read $f] \n] {
-        if {[string match "<< *" $line]} { set in [string equal $line "<< metal1 >>"] ; continue }
+        if {[string match "<< *" $line]} { set in [string equal $line "<< $layer >>"] ; continue }
         if {$in && [lindex $line 0] eq "rect"} { lappend rects [lrange $line 1 4] }
     }
     close $f
+    return $rects
+}
+
+# bounding box of one layer in a .mag file
+proc mag_box {file layer} {
+    set box {}
+    foreach r [mag_rects $file $layer] {
+        lassign $r x1 y1 x2 y2
+        if {$box eq ""} { set box $r ; continue }
+        lassign $box a b c d
+        set box [list [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
+    }
+    return $box
+}
+
+proc metal1_groups {file} {
     set groups {}
-    foreach r $rects {
+    foreach r [mag_rects $file metal1] {
         set merged {}
         set rest {}
         set box $r
@@ -616,24 +633,8 @@ set capcell [dict get [device sky130_fd_pr__cap_mim_m3_1 {w 8.4 l 8.4}] cell]
 load core
 
 # top plate contact and bottom plate via3 column of the unit, from its cell
-proc layer_box {file layer} {
-    set box {}
-    set in 0
-    set f [open $file]
-    foreach line [split [read $f] \n] {
-        if {[string match "<< *" $line]} { set in [string equal $line "<< $layer >>"] ; continue }
-        if {$in && [lindex $line 0] eq "rect"} {
-            lassign [lrange $line 1 4] x1 y1 x2 y2
-            if {$box eq ""} { set box [list $x1 $y1 $x2 $y2] ; continue }
-            lassign $box a b c d
-            set box [list [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
-        }
-    }
-    close $f
-    return $box
-}
-lassign [layer_box $capcell.mag mimcapcontact] - - plate_right plate_top
-lassign [layer_box $capcell.mag via3] bottom_via_left
+lassign [mag_box $capcell.mag mimcapcontact] - - plate_right plate_top
+lassign [mag_box $capcell.mag via3] bottom_via_left
 set pitchx 2320
 set pitchy 2320
 set arraytop [expr {$railn - 1800}]
