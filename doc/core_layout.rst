@@ -14,8 +14,9 @@ writes the schematic that the layout is matched against, and
 ``make layout-png`` redraws the picture below. The sign-off configuration
 signoff/core.toml (kind analog) judges the cell: DRC in Magic's full
 rules and in the kit's KLayout deck, LVS, and the capacitance extraction.
-signoff/borquad.toml and signoff/hot_low.toml give the core its layout,
-so every bench that holds the core simulates that extraction. Nothing
+signoff/macro/blocks.toml, which signoff/borquad.toml and
+signoff/hot_low.toml include, gives the core its layout, so every bench
+that holds the core simulates that extraction. Nothing
 under build/ is committed.
 
 1 Floorplan

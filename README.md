@@ -132,6 +132,6 @@ the checks use and runs `make check`.
 | flow/ | synthesis, netlist and OpenROAD flow scripts of the sequencer, its constraints |
 | layout/ | Magic script of the drawn core and its picture |
 | benches/ | ngspice decks, their Tcl post scripts, the trim search |
-| signoff/ | sign-off configurations (macro, drawn core, ss at 1.62 V and 85 C), locked limits, open items, the crossings configuration |
+| signoff/ | sign-off configurations (macro, drawn core, ss at 1.62 V and 85 C), the blocks and trim search that two of them share, locked limits, open items, the crossings configuration |
 | doc/ | datasheet, design review record, design failures, attempts on open rows, corner crossings, CI budget, drawn core |
 | tests/ | tcltest tests, their cases and the planted faults |
