@@ -31,7 +31,7 @@ foreach path [concat [list $rtl $bench] $libraries] {
     }
 }
 
-set run [file join /tmp seq-bench-[pid]]
+set run [file join $root build seq-bench-[pid]]
 file delete -force $run
 file mkdir $run
 

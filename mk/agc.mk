@@ -2,7 +2,7 @@
 # agc.mk   amplitude loop corner check
 # ============================================================================
 AGC_BUILD   := $(BUILD)/agc
-AGC_RUN     ?= /tmp/agc-check
+AGC_RUN     ?= $(BUILD)/agc-check
 AGC_CORNERS := tt ss ff
 
 # corner: model section, temperature, supply

@@ -3,7 +3,7 @@
 # ============================================================================
 BLOCKS        := bias trimdac obuf
 BLOCK_BUILD   := $(BUILD)/blocks
-BLOCK_RUN     ?= /tmp/block-check
+BLOCK_RUN     ?= $(BUILD)/block-check
 BLOCK_CORNERS := tt ss ff
 
 # corner: model section, temperature, supply

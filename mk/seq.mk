@@ -4,7 +4,7 @@
 SEQ_BUILD   := $(BUILD)/seq
 SEQ_KIT     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_VERILOG := $(SEQ_KIT)/verilog
-SEQ_RUN     ?= /tmp/seq-check
+SEQ_RUN     ?= $(BUILD)/seq-check
 
 .PHONY: seq seq-check seq-bench
 
