@@ -17,7 +17,7 @@ vibmeter ibpin ib 0
 * bias_en rises from power-down at 10 ns and run follows 0.4 us later,
 * both through kit buffers, as the sequencer releases them. With bias_en
 * high from the operating point, ss_cold settles in a second bias state
-* with vcn at vdd (doc/failures.rst, 21).
+* with vcn at vdd (Design failures, section 21).
 .param en0=0 trun=0.41u
 vhigh   high_source 0 pwl(0 {en0} 10n {en0} 10.5n {vdd})
 vrun    run_source  0 pwl(0 0 {trun} 0 {trun + 0.5n} {vdd})

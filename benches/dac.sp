@@ -46,8 +46,8 @@ xmxload  imx  imx  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 xbufload ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gm comes from the difference of two operating points 2 mV apart, so the
-* currents are solved to 1e-4 rather than the default 1e-3 (doc/failures.rst,
-* section 23)
+* currents are solved to 1e-4 rather than the default 1e-3 (Design
+* failures, section 23)
 .option reltol=1e-4
 
 .csparam dac_vdd = {vdd}

@@ -173,14 +173,14 @@ been made on the current design.
      - Regulator gate kept below vdd by level-shifting the input nodes one
        PMOS follower below the common node.
      - maxdet bench (row maxdet_zero); quad with 16 samples
-     - yes, maxdet_zero missed (doc/attempts/maxdet.rst)
+     - yes, maxdet_zero missed (MAX detector reading attempts)
    * - 14
      - The detector reads 0.41 of the true maximum and a fitted output
        ratio hides it at one point.
      - critical
      - Output ratios 0.1 and 0.5 with no fitted factor.
      - maxdet bench at 50 and 100 MHz, 4.4 and 18 uA (row maxdet_mean)
-     - yes, missed off the operating cases (doc/attempts/maxdet.rst)
+     - yes, missed off the operating cases (MAX detector reading attempts)
    * - 15
      - OTA tail and copies out of headroom at ss, 1.62 V, -20 C, 80 uA,
        code 63.
@@ -258,10 +258,10 @@ the design carries, and the test that covers it.
      - tune bench rows ipk_trimmed_low, _mid and _high; hot_low.toml
      - yes
    * - D2
-     - The regulated peak at 20 uA rises with the trim code, above 1.15 at
-       ss, 1.62 V, 85 C with the code trimmed there.
+     - Regulated peak above 1.15 at ss, 1.62 V, 85 C, trimmed code:
+       1.20 at 20 uA, 1.18 at 60 uA.
      - minor
-     - None; the detector reads low at 20 uA. Three attempts recorded
-       (Trimmed peak current at low Ib attempts).
-     - hot_low.toml row hot_low_ipk_low
+     - None; the detector reads the copies low. Three attempts
+       recorded.
+     - hot_low.toml rows hot_low_ipk_low, _mid
      - yes

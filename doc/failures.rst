@@ -323,7 +323,7 @@ preset were still too slow for the 0.4 us between bias enable and run
 (section 21).
 
 21 Trim DAC and AGC preset slower than the hold
-==============================================
+===============================================
 
 With section 20 fixed, ss_cold, 20 uA still gave no settled window on the
 wake bench: after release the oscillation decayed, stopped near 0.8 us
@@ -390,7 +390,7 @@ with the kick partly on at that code was the first suspect. Section 23
 gives the cause and the fix.
 
 22 Mismatch samples off frequency through the Ib chain
-=====================================================
+======================================================
 
 With section 21 in place, quad samples 13 and 15 (signoff sim, quad, tt,
 16 samples) ran at 54.3 and 53.9 MHz at the 50 MHz Ib, more than 5% from
@@ -571,7 +571,7 @@ and the committed layout still passes. That check has since been removed, and th
 check of signoff/core.toml judges the drawn core.
 
 28 Amplitude loop lost on the drawn core above about 80 MHz
-============================================================
+===========================================================
 
 With the core's extraction in the macro, the AGC lost control from about
 50 uA up at the code that the production trim picks. At tt, 80 uA, code
@@ -645,3 +645,27 @@ its hold level by the OTA's current times the switch resistance, and
 v1 lies 1 to 10 mV below vref. The oscillation still starts from that
 offset at every corner of the wake bench, but not from a defined one.
 Open: the row hold_offset.
+
+31 Trimmed peak above its limit at low Ib at ss, 1.62 V, 85 C
+=============================================================
+
+The wake bench judges the peak output current at the untrimmed code 35
+only, where ss, 1.62 V, 85 C, 20 uA gave 1.07 to 1.08 times 0.222 Ib
+(signoff sim, wake, crossing ss_hot_low, schematic). At the code that
+the production trim picks at that corner the regulated peak is higher.
+Before the mend of 28 the trim picked code 63 there, and a 2.0 to 2.4 us
+run of borquad_analog at 20 uA read 1.155 and 1.162 on the schematic core
+and 1.187 and 1.211 on the extraction (ngspice on the sign-off deck). In
+the sign-off run of the README (tune bench, signoff/hot_low.toml,
+extracted core, code 50) it reads 1.179 and 1.204 at 20 uA, 1.146 and
+1.177 at 60 uA and 1.100 and 1.134 at 80 uA.
+
+Cause: the AGC holds the detector's reading of the four copies at its
+set level, and at this corner and 20 uA the detector reads about 0.86 of
+the copies' mean, a loss that grows with the frequency and so with the
+trim code. The main outputs sit a further 5% above the copies.
+
+Fix: none yet. The tune bench runs 20, 60 and 80 uA at the trimmed code,
+and hot_low.toml judges them at this corner. Three changes were tried and
+none was taken (Trimmed peak current at low Ib attempts). Open: rows
+hot_low_ipk_low and hot_low_ipk_mid.

@@ -210,7 +210,7 @@ proc draw::agc {path} {
     # 0.1 us); at four units wide the final CA level lay 0.08 to 0.10 V above
     # the preset at tt, ss_cold and ff_hot, 20 and 80 uA, and a preset that
     # low let mismatch samples settle at a DC point with the integrator
-    # winding the wrong way (doc/failures.rst, 21)
+    # winding the wrong way (Design failures, section 21)
     # XRD then cuts XMGT's share more at high Ib, so the preset damping grows
     # faster than Ib, as the damping needed does (tails near 0.36 Ib at
     # 20 uA and 0.45 Ib at 80 uA by a DC run of the pair at tt).

@@ -57,3 +57,25 @@ In the sign-off run of the README the trim found code 50 at this corner
 with the floorplan of section 4, and the tune bench read 1.179 and 1.204
 at 20 uA, 1.146 and 1.177 at 60 uA and 1.100 and 1.134 at 80 uA. The
 rows at 20 and 60 uA stay open.
+
+5 Analysis
+==========
+
+The figures below come from the runs of sections 1 to 4 and from the
+sign-off run of the README; no further run was made for them. The main
+outputs settle about 5% above the copies, and the copies settle where
+the detector's reading meets its set level. At 20 uA and code 50 the
+worse main output, 1.204, puts the copies near 1.15 and the detector's
+reading near 0.87 of an exact one; the row needs the copies at or below
+1.095, a reading of about 0.91.
+
+Doubling the follower pull-ups with their replica (section 3) lowered
+the peak by about 0.02, where the row needs 0.054 at code 50, and moved
+the upper maxdet_mean figure 0.015 further past its limit. If each
+doubling gained as much, an estimate that was not run, the followers
+would need six to seven times their present current, and maxdet_mean
+would move further out in step. Without the replica the loop does not
+start (section 2). The shorter copy nets of section 4 lowered the 20 uA
+figures by 0.02 and 0.04, part of it through the lower code. None of the
+three levers reaches the row alone; the row stays unmet with its best
+figure, 1.179 and 1.204 at 20 uA, 1.146 and 1.177 at 60 uA.

@@ -96,7 +96,7 @@ passes the sign-off's drc and lvs, and the planted faults ib_switch_on
 signoff/core.toml) each fail their check in the same run. The block
 benches and the wake and tune benches were also run at the corner
 crossings, outside CI, before the drawn core was simulated
-(doc/crossings.rst).
+(the document Corner crossings).
 
 ## Use
 
