@@ -653,9 +653,10 @@ The wake bench judges the peak output current at the untrimmed code 35
 only, where ss, 1.62 V, 85 C, 20 uA gave 1.07 to 1.08 times 0.222 Ib
 (signoff sim, wake, crossing ss_hot_low, schematic). At the code that
 the production trim picks at that corner the regulated peak is higher.
-Before the mend of 28 the trim picked code 63 there, and a 2.0 to 2.4 us
-run of borquad_analog at 20 uA read 1.155 and 1.162 on the schematic core
-and 1.187 and 1.211 on the extraction (ngspice on the sign-off deck). In
+Before the mend of section 28 the trim picked code 63 there, and a 2.0
+to 2.4 us run of borquad_analog at 20 uA read 1.155 and 1.162 on the
+schematic core and 1.187 and 1.211 on the extraction (ngspice on the
+sign-off deck). In
 the sign-off run of the README (tune bench, signoff/hot_low.toml,
 extracted core, code 50) it reads 1.179 and 1.204 at 20 uA, 1.146 and
 1.177 at 60 uA and 1.100 and 1.134 at 80 uA.

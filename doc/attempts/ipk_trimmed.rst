@@ -77,5 +77,5 @@ would need six to seven times their present current, and maxdet_mean
 would move further out in step. Without the replica the loop does not
 start (section 2). The shorter copy nets of section 4 lowered the 20 uA
 figures by 0.02 and 0.04, part of it through the lower code. None of the
-three levers reaches the row alone; the row stays unmet with its best
-figure, 1.179 and 1.204 at 20 uA, 1.146 and 1.177 at 60 uA.
+three levers reaches the row alone; the rows at 20 and 60 uA stay unmet
+with the sign-off figures given at the end of section 4.
