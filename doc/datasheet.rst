@@ -134,7 +134,8 @@ The limits and the worst figures over the corners are in the README.
      - 2.09 mW
      - Ib = 58.3 uA (100.1 MHz), Ib included
    * - Power-down current
-     - 0.39 uA
+     - 0.39 uA, without the junction leakage of the kit's logic cells,
+       whose library netlists carry no junction areas
      - ff, 1.98 V, 85 C, clk running, Ib applied
 
 Over 16 mismatch samples at tt the quadrature error is at most

@@ -66,7 +66,7 @@ with its reason in signoff/pending.
 | dac_step_mc, 16 samples | at most 2% | 1.73% | tt 20 uA sample 7 | 0.27% | met |
 | dac_monotonic_mc, 16 samples | at least 0% | 0.42% | tt 20 uA sample 7 | 0.42% | met |
 | power at 100 MHz | at most 3.5 mW | 2.09 mW | tt, 58.3 uA | 1.41 mW | met |
-| pdn, clock running, Ib applied | at most 2 uA | 0.39 uA | ff_hot | 1.61 uA | met |
+| pdn, clock running, Ib applied | at most 2 uA | 0.39 uA, without the junction leakage of the kit's logic cells, whose library netlists carry no junction areas | ff_hot | 1.61 uA | met |
 | seq_bench, seq_reset | 0 | 0, 0 | Icarus | | met |
 | seq_setup, slow and fast with 5% derate | at least 0 ns | 77.9 ns | OpenROAD flow | 77.9 ns | met |
 | seq_hold, slow and fast with 5% derate | at least 0 ns | 0.20 ns | OpenROAD flow | 0.20 ns | met |
